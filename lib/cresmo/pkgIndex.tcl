@@ -1,0 +1,6 @@
+package ifneeded cresmo 1.0 [list apply {{dir} {
+    foreach part {wave decimate offset report corner} {
+        source [file join $dir $part.tcl]
+    }
+    package provide cresmo 1.0
+}} $dir]
