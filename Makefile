@@ -38,3 +38,11 @@ build/spice/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o build/spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# calibration logic for d_cosim; vlnggen names the library after the wrapper and builds in place
+build/cosim/cal_ctrl_cosim.so: rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
+	@mkdir -p build/cosim
+	rm -rf build/cosim/cal_ctrl_cosim_obj_dir build/cosim/cal_ctrl_cosim.so
+	cd build/cosim && ngspice -- vlnggen --top-module cal_ctrl_cosim -Wall \
+	  ../../rtl/cal_ctrl_cosim.v ../../rtl/cal_ctrl.sv
+	@test -s $@ || { echo "vlnggen wrote no library for $<" >&2; exit 1; }

@@ -1,0 +1,166 @@
+lappend auto_path [file join [pwd] lib]
+package require cresmo
+
+proc fail {message} {
+    puts stderr "mod: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# clocks of 25 ns: reset, calibration, start-up, conversion and spare
+set period 25e-9
+set reset_clocks 5
+set cal_clocks 42
+set startup_clocks 32
+set window_clocks 256
+set spare_clocks 6
+set total_clocks [expr {$reset_clocks + $cal_clocks + $startup_clocks + $window_clocks + $spare_clocks}]
+
+# input in units of full scale, named as its figure
+set inputs {m0p50 -0.5 0p00 0.0 0p35 0.35 0p50 0.5}
+# CRESMO_MOD_JOBS caps the parallel runs on a shared machine
+set jobs 4
+if {[info exists env(CRESMO_MOD_JOBS)]} {
+    set jobs $env(CRESMO_MOD_JOBS)
+}
+
+# decks
+set channel [open [file join $root benches mod.sp] r]
+set template [read $channel]
+close $channel
+set release [expr {($reset_clocks * 25 + 10) * 1e-9}]
+foreach {name level} $inputs {
+    set deck [string map [list \
+        @LEVEL@ $level \
+        @HEADER@ $env(SIGNOFF_HEADER) \
+        @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @ROOT@ $root \
+        @INP@ [expr {0.9 + 0.4 * $level}] \
+        @INN@ [expr {0.9 - 0.4 * $level}] \
+        @RELEASE@ $release \
+        @RELEASE_END@ [expr {$release + 1e-10}] \
+        @HALF@ [expr {$vdd / 2.0}] \
+        @VDD@ $vdd \
+        @STOP@ [expr {$total_clocks * $period}] \
+        @MAX_STEP@ 0.5n \
+        @TABLE@ mod_$name.txt] $template]
+    set channel [open [file join $dir mod_$name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+}
+
+# runs, one ngspice thread each
+proc start {name} {
+    global dir running
+    set pipe [open |[list ngspice -b -o [file join $dir mod_$name.log] [file join $dir mod_$name.sp] 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list drain $name $pipe]
+    incr running
+}
+
+proc drain {name pipe} {
+    global running status
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        set status($name) $message
+    } else {
+        set status($name) ok
+    }
+    incr running -1
+}
+
+cd $dir
+set running 0
+set queue [dict keys $inputs]
+while {[llength $queue] > 0 || $running > 0} {
+    while {[llength $queue] > 0 && $running < $jobs} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait running
+}
+cd $root
+
+set failed {}
+foreach name [dict keys $inputs] {
+    if {$status($name) ne "ok"} {
+        lappend failed "$name: $status($name)"
+        continue
+    }
+    set channel [open [file join $dir mod_$name.log] r]
+    set log [read $channel]
+    close $channel
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|cannot open|failed to} $line]} {
+            lappend failed "$name: $line"
+        }
+    }
+}
+if {[llength $failed] > 0} {
+    fail "simulation failed:\n[join $failed \n]"
+}
+
+# sinc2 mean after calibration and start-up, power over the same window
+set half [expr {$vdd / 2.0}]
+set errors {}
+set powers {}
+foreach {name level} $inputs {
+    if {[catch {cresmo::read_columns [file join $dir mod_$name.txt]} table]} {
+        fail $table
+    }
+    set calibrate [dict get $table calibrate]
+    set start -1
+    set seen_high 0
+    for {set i 0} {$i < [llength $calibrate]} {incr i} {
+        if {[lindex $calibrate $i] > $half} {
+            set seen_high 1
+        } elseif {$seen_high} {
+            set start [expr {$i + $startup_clocks}]
+            break
+        }
+    }
+    if {$start < 0} {
+        fail "$name: calibration never ended"
+    }
+
+    set levels {}
+    foreach d0 [dict get $table dec0] d1 [dict get $table dec1] d2 [dict get $table dec2] d3 [dict get $table dec3] {
+        set count 0
+        foreach d [list $d0 $d1 $d2 $d3] {
+            incr count [expr {$d > $half}]
+        }
+        lappend levels [expr {($count - 2) / 2.0}]
+    }
+    set mean [cresmo::sinc2_mean $levels $start $window_clocks]
+    cresmo::figure mean_$name $mean
+    lappend errors [expr {100.0 * abs($mean - $level)}]
+
+    set times [dict get $table time]
+    set t_start [lindex $times $start]
+    set t_end [lindex $times [expr {$start + $window_clocks}]]
+    if {$t_end eq ""} {
+        fail "$name: table ends before the conversion window does"
+    }
+    set power 0.0
+    foreach source {energy_vdd energy_vrefp energy_vrefn energy_vcm} {
+        set energy [dict get $table $source]
+        set used [expr {[cresmo::sample_at $times $energy $t_end] - [cresmo::sample_at $times $energy $t_start]}]
+        set power [expr {$power + $used / ($t_end - $t_start)}]
+    }
+    lappend powers [expr {$power * 1e3}]
+}
+
+cresmo::figure dc_error_pct [cresmo::worst $errors]
+cresmo::figure power_mw [cresmo::worst $powers]
