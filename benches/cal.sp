@@ -18,7 +18,9 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 vclk clk0 0 pulse({vsup} 0 50n 0.1n 0.1n 12.4n 25n)
 rclk clk0 clk 50
 
-* one level a clock, changed just after each rising clock edge
+* one level a clock, changed just after each rising clock edge. At the comparator (adder
+* gain near 0.1) they are a 20-step sweep over +-36 mV before trim, zero while calibrating,
+* pairs at +-3, 5 and 7 mV for the decision time, then 0.4 mV steps about zero.
 vinp srcp 0 pwl(
 + 0 0.9 62.5n 0.7 112.5n 0.7 113.5n 0.72 137.5n 0.72 138.5n 0.738947
 + 162.5n 0.738947 163.5n 0.757895 187.5n 0.757895 188.5n 0.776842 212.5n 0.776842 213.5n 0.795789
@@ -40,6 +42,8 @@ rinp srcp inp 200
 rinn srcn inn 200
 
 xclkgen clk lat p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
+
+* integrator switch gates on the phases the adder leaves unused
 cp1d p1d vss 100f
 cp1db p1db vss 100f
 cp2 p2 vss 100f
@@ -51,6 +55,8 @@ xquant qp qn vrefp vrefn vcm lat cal
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_4 t2_3 t2_2 t2_1 t2_0 t3_4 t3_3 t3_2 t3_1 t3_0
 + d0 d1 d2 d3 vdd vss quantizer
+
+* dac unit gates on each decision
 cd0 d0 vss 20f
 cd1 d1 vss 20f
 cd2 d2 vss 20f
@@ -72,6 +78,9 @@ abridge_out [lcal ldone l0_4 l0_3 l0_2 l0_1 l0_0 l1_4 l1_3 l1_2 l1_1 l1_0
 
 * sub-millivolt decisions need a tighter tolerance than the default
 .option reltol=1e-4
+* ngspice drops trtol to 1 once XSPICE devices are present, which triples the time points;
+* xtrtol keeps the analog default, and the logic samples decisions 9 ns after they settle
+.option klu xtrtol=7
 
 .control
 set num_threads=1

@@ -48,7 +48,9 @@ adrive [cal_l done_l t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 
 * a whole-core run is long; KLU and a looser reltol cut its time by half, and the
 * decimated mean moves far less than the 1 % it is held to
-.option klu reltol=2e-3
+* ngspice drops trtol to 1 once XSPICE devices are present, which triples the time points;
+* xtrtol keeps the analog default, and the logic samples decisions 9 ns after they settle
+.option klu reltol=2e-3 xtrtol=7
 
 .control
 set num_threads=1

@@ -1,0 +1,64 @@
+# CRESMO
+
+CRESMO is a self-calibrating, second-order, 5-level switched-capacitor delta-sigma modulator for the
+narrowband baseband of a multi-standard radio receiver. It is clocked at 40 MHz for a 200 kHz channel
+(OSR 100) and is built on the SKY130 1.8 V devices for supplies of 1.62 to 1.98 V and -40 to 85 C. The input
+is fed forward to a passive switched-capacitor adder in front of the quantizer, so the signal transfer
+function is unity and the integrators carry only shaped quantization error. The four StrongARM comparators of
+the quantizer trim their own offsets after every reset, because the adder's scaling shrinks the quantizer
+step to about 40 mV and leaves offset as the limit on the loop.
+
+```
+             +----------------------- u ------------------------------+
+             |                                                         v
+ inp/inn --+-+-> [integrator1] -- x1 --> [integrator2] -- x2 --> [adder 1:4:4] -- q --> [quantizer] --> d[3:0]
+  200 ohm   |    ota1, 4 dac_unit          ota2                                  4 comparators,      |
+            |         ^                                                          ladder             |
+            |         +------------------- DAC level v <-------------------------------------------+
+            |                                                                         ^      |
+   clk --> [clkgen] --> p1 p1d p2 p2d lat                         trim0..3, cal  [cal_ctrl] <-+ d[3:0]
+ ibias --> [bias]
+```
+
+The loop is `x1[n+1] = x1[n] + (u - v)/2`, `x2[n+1] = x2[n] + x1[n]/2`, `q = u + 4 x1 + 4 x2`, with a
+5-level quantizer at +-1/4 and +-3/4 of full scale (0.8 V differential). This gives a noise transfer function
+of (1 - z^-1)^2 and a signal transfer function of 1.
+
+## Results
+
+RESULTS
+
+## Use
+
+`make mod CORNER=tt` runs the whole modulator in ngspice with the calibration logic in d_cosim through
+Verilator. It applies DC inputs of -0.5, 0, +0.35 and +0.5 of full scale from a 200 ohm source, one ngspice
+run each, and prints the sinc2-decimated mean of each, the worst error and the power.
+
+`make check` builds everything from source, runs the tests of the measurement code, runs `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`. This is the command that CI runs.
+
+`make cal CORNER=ss VDD=1.62 TEMP=-40` releases reset on the transistor-level quantizer and prints each
+comparator's trim code and its offset before and after trim. `CORNER` takes a process (tt, ss, ff) or a
+corner name of the configuration (tt, ss_cold, ss_hot, ff_hot); an unknown corner, a supply outside 1.62 to
+1.98 V or a temperature outside -40 to 85 C stops before anything is simulated.
+
+## Tools
+
+The project needs ngspice, xschem, Verilator, Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`. Its
+sign-off is the `signoff` command, which runs the benches of `signoff/cresmo.toml` at every corner and holds
+each figure to the limits in `signoff/cresmo.limits.toml`. Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, each with its
+reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, netlisted into `build/spice/` |
+| `spice/` | the levels above the leaves: `integrator1`, `integrator2`, `quantizer`, `cresmo_core` |
+| `rtl/` | the calibration logic `cal_ctrl` and its d_cosim wrapper |
+| `benches/` | ngspice decks and their Tcl measurement scripts |
+| `lib/cresmo/` | the Tcl measurement package (tables, crossings, settling, sinc2 mean, flip points) |
+| `tests/` | tcltest tests of the measurement package, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, and notes on each design failure met (`doc/notes/`) |
