@@ -36,7 +36,8 @@ the finding, or says plainly that nothing covers it yet.
      - Each DC input is its own ``mod`` run, started in parallel. The residual offset comes from a short sweep
        after calibration. The fault aims at the short ``int1_settling`` row.
      - ``.ci/run`` prints the time of the whole check and of each bench; the README's verification table is
-       made from that run.
+       made from that run. The residual offset runs do not fit yet (see the README), and stand in
+       ``signoff/pending``.
    * - DR4
      - At 60 degrees of margin the step rings, and 0.2 % takes about 8 time constants, over 10 ns at
        gm = 4.5 mS.
@@ -53,7 +54,8 @@ the finding, or says plainly that nothing covers it yet.
      - The offset-binary code spans -16 to +15 steps, so a 1.6 mV step reaches only +24 mV.
      - minor
      - The trim step is at least 1.67 mV at the weakest corner and at most 4 mV at the strongest.
-     - ``trim`` bench, row ``trim_range`` (R2).
+     - ``make cal`` prints the codes and the offsets before and after trim; the trim bench of R2 is not built
+       yet and stands in ``signoff/pending``.
    * - DR7
      - In the holding phase the first OTA's feedback factor is 0.94 with a 1.6 pF load, so its crossover
        is three times higher, and 60 degrees in the integrating phase leaves about 29 in the holding one.
@@ -87,8 +89,9 @@ the finding, or says plainly that nothing covers it yet.
    * - R2
      - Nothing held the trim range, and a step of 1 mV (+-16 mV) passes every row.
      - serious
-     - The shift from mid-scale to codes 0 and 31 is measured and must be at least 25 mV each way.
-     - ``trim`` bench, row ``trim_range``.
+     - The shift from mid-scale to codes 0 and 31 is to be measured at every corner and held to at least
+       25 mV each way, in a row of the project's own configuration.
+     - Not built yet: the trim bench stands in ``signoff/pending``.
    * - R3
      - Residual offset and decision time are rows on the extracted quantizer, but the plan measures them
        on schematics, where layout wiring is missing from the latch nodes.

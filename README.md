@@ -26,7 +26,38 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 
 ## Results
 
-RESULTS
+The figures below are from schematic runs at tt (1.8 V, 27 C) on 2026-12-20: `signoff sim signoff/cresmo.toml
+ota1 ota2 int1 --corner tt`, `signoff sim signoff/cresmo.toml mod --corner tt` and `make cal CORNER=tt`
+(no mismatch). Each row is the specification's, and the table is the one that `signoff sim` writes in
+`spec/table.md`.
+
+| Row | Limit | tt | Unit | Status |
+|---|---|---|---|---|
+| whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.070 | % FS | met on the schematic |
+| total power during conversion (`power`) | at most 7.5 | 6.66 | mW | met on the schematic |
+| first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 9.70 | ns | met on the schematic |
+| ota1 differential loop margin, worst network | at least 60 | 79.6 | deg | met on the schematic |
+| ota1 common-mode loop margin, worst network | at least 45 | 99.9 | deg | met on the schematic |
+| ota2 differential loop margin, worst network | at least 60 | 88.9 | deg | met on the schematic |
+| ota2 common-mode loop margin, worst network | at least 45 | 102.8 | deg | met on the schematic |
+| residual offset after trim, worst of four (`residual_offset`, no mismatch) | at most 2 | 1.42 | mV | measured, not yet on ten samples |
+| reset release to calibration done (`cal_clocks`, no mismatch) | at most 128 | 42 | clocks | measured, not yet on ten samples |
+| decision time at 5 mV overdrive (`decision_time`, no mismatch) | at most 3 | 0.76 | ns | measured, not yet on ten samples |
+
+The decimated means at tt were -0.5007, 0.0000, 0.3503 and 0.5006 for inputs of -0.5, 0, +0.35 and +0.5 of
+full scale. The first integrator settles in 10.51 ns at ss_cold and 10.81 ns at ff_hot, over its limit, and
+9.96 ns at ss_hot (`signoff sim signoff/cresmo.toml int1 --corner C`). What is not met or not built yet is
+listed, with its reason, in `signoff/pending`: the model and its SNDR, the logic bench and flow, the drawn
+quantizer, the trim-range bench and the datasheet are not built yet.
+
+## Verification time
+
+One whole-core `mod` deck takes about 24 CPU minutes at tt (341 clocks, about 4 s a clock), and `signoff run`
+runs 16 of them (four DC inputs at four corners). One `cal` run takes about 12 CPU minutes at tt, and the
+locked rows ask for 40 (ten mismatch samples at four corners). Both together do not fit the 120 minutes that CI
+has on 8 cores, so each `cal` run is cut at 4 minutes (`minutes` of the bench in `signoff/cresmo.toml`) and
+its rows stand in `signoff/pending` until the bench is made cheaper. `.ci/run` prints the wall time of every
+bench run of its sign-off and of the whole check.
 
 ## Use
 
