@@ -19,3 +19,13 @@ A scratch deck with `tran 20p` ran eleven minutes for 80 clocks, because ngspice
 ## Mismatch runs from signoff sim
 
 `signoff sim` on the `cal` bench starts every mismatch sample of the locked row at once. While designing, pass `--samples 0 -j 1`.
+
+## Trim weights out of step
+
+A `cal` run with mismatch at tt left all four residuals after trim between +2.3 and +7 mV. In scratch step
+decks, code 01111 flipped 1 mV above code 10000 at tt, and 3.2 mV above it at ff_hot. Each bit was drawn as
+one wide device, so the kit chose a different model bin for each bit, and the large bits were driven by
+minimum inverters that could not move their channel charge within the integration time at ff_hot. The fix
+builds every bit from the 0.42/0.15 unit with `mult` = 2^k and scales each driver with its bit. It made the
+codes monotonic at tt, ss_cold and ff_hot in the scratch decks, but it has not been run in the `mod` and
+`cal` benches yet, so `cells/comparator.sch` still holds the wide devices.
