@@ -47,7 +47,8 @@ ota1 ota2 int1 --corner tt`, `signoff sim signoff/cresmo.toml mod --corner tt` a
 The decimated means at tt were -0.5007, 0.0000, 0.3503 and 0.5006 for inputs of -0.5, 0, +0.35 and +0.5 of
 full scale. The first integrator settles in 10.51 ns at ss_cold and 10.81 ns at ff_hot, over its limit, and
 9.96 ns at ss_hot (`signoff sim signoff/cresmo.toml int1 --corner C`). What is not met or not built yet is
-listed, with its reason, in `signoff/pending`: the model and its SNDR, the logic bench and flow, the drawn
+listed, with its reason, in `signoff/pending`. A `cal` run with mismatch at tt left residual offsets of 2.3 to
+7 mV, because the trim weights of the present comparator are not monotonic (`doc/notes/quant.md`). Also pending: the model and its SNDR, the logic bench and flow, the drawn
 quantizer, the trim-range bench and the datasheet are not built yet.
 
 ## Verification time
