@@ -19,18 +19,20 @@ cosim: build/cosim/cal_ctrl_cosim.so
 test:
 	tclsh tests/all.tcl
 
-# signoff ends OPEN while rows are pending, so its verdict line decides
+# signoff exits 0 on OPEN, where every failure is pending
 check: all test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the corner is checked before anything is built or simulated
+# the corner is checked before anything is built or simulated; a designer's run lifts the
+# time-out that keeps the cal bench inside CI's budget
 cal mod:
 	@options=$$(tclsh scripts/corner.tcl $(CORNER) $(VDD) $(TEMP)) || exit 2; \
-	$(MAKE) --no-print-directory all && \
-	signoff sim signoff/cresmo.toml $@ $$options --out build/run/$@
+	$(MAKE) --no-print-directory all && mkdir -p build/run && \
+	sed 's/^minutes = [0-9]*$$/minutes = 90/' signoff/cresmo.toml > build/run/cresmo.toml && \
+	signoff sim build/run/cresmo.toml $@ $$options --out build/run/$@
 
 # xschem needs its own folder under HOME, and undo in memory so parallel runs do not collide
 build/spice/%.spice: cells/%.sch
