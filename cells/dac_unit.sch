@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l21 lab=vrefp}
 C {devices/lab_pin.sym} -20 960 0 1 {name=l22 lab=on1}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l23 lab=botp}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l24 lab=vss}
-T {vrefp switch: pfet passes 1.3 v, 160 ohm} 60 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPrpp L=0.35 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vrefp switch: pfet passes 1.3 v, 60 ohm to match the vrefn switch} 60 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPrpp L=0.35 W=100 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l25 lab=vrefp}
 C {devices/lab_pin.sym} -20 1120 0 1 {name=l26 lab=on1b}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l27 lab=botp}
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l37 lab=vrefp}
 C {devices/lab_pin.sym} -20 1600 0 1 {name=l38 lab=on0}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l39 lab=botn}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l40 lab=vss}
-T {vrefp switch: pfet passes 1.3 v, 160 ohm} 60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MPrnp L=0.35 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vrefp switch: pfet passes 1.3 v, 60 ohm to match the vrefn switch} 60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MPrnp L=0.35 W=100 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l41 lab=vrefp}
 C {devices/lab_pin.sym} -20 1760 0 1 {name=l42 lab=on0b}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l43 lab=botn}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 520 610 0 0 {name=l77 lab=on1b}
 C {devices/lab_pin.sym} 480 640 0 1 {name=l78 lab=d}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l79 lab=xon1b}
 C {devices/lab_pin.sym} 520 640 0 0 {name=l80 lab=vss}
-T {pfet drive: 48 um of gate} 560 590 0 0 0.2 0.2 {}
+T {pfet drive: 108 um of gate} 560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=MNBon1b L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 0 {name=l81 lab=xon1b}
 C {devices/lab_pin.sym} 480 800 0 1 {name=l82 lab=p2d}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 520 1890 0 0 {name=l109 lab=on0b}
 C {devices/lab_pin.sym} 480 1920 0 1 {name=l110 lab=db}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l111 lab=xon0b}
 C {devices/lab_pin.sym} 520 1920 0 0 {name=l112 lab=vss}
-T {pfet drive: 48 um of gate} 560 1870 0 0 0.2 0.2 {}
+T {pfet drive: 108 um of gate} 560 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2080 0 0 {name=MNBon0b L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 2050 0 0 {name=l113 lab=xon0b}
 C {devices/lab_pin.sym} 480 2080 0 1 {name=l114 lab=p2d}

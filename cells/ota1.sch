@@ -71,24 +71,24 @@ C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=66 nf=11 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l37 lab=sinkn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 lab=vss}
-T {fixed sink 0.27 ma: 60 % of the sink} 440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fixed sink 0.31 ma: 55 % of the sink} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=66 nf=11 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l41 lab=sinkp}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=cmgate}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=vss}
-T {cmfb sink 0.18 ma: 40 % keeps cm loop gain moderate} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cmfb sink 0.26 ma: 120 um of sink at vbn balances the sources} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l50 lab=cmgate}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l51 lab=vss}

@@ -67,3 +67,20 @@ The bench now steps once per input level on four consecutive clocks after six cl
 ## Remaining tail at ff_hot and ss_cold
 
 The worst step is now 10.8 ns at ff_hot and 10.5 ns at ss_cold. At ff_hot the two steps that return x1 to zero fall to about 1.5 mV of error within 8 ns and then stay there for the rest of phi2, while the other two settle in 8.3 ns. At ss_cold the first step after `cal` drifts through its final value near 9 ns, and the other three settle in 9.6 to 9.7 ns. Ideal references, ideal bias lines, an output common mode moved from 0.98 V to 0.90 V (sinks of 70 um each) and a p cascode gate 135 mV lower each changed the worst step by 0.1 ns or less. The common-mode feedback, whose loop crosses over near 90 MHz, and the p sources of `ota1` (0.20 to 0.23 V across them against 0.19 V of saturation voltage at ss_cold) are the remaining suspects.
+
+## Reference switches and output common mode
+
+The remaining tail at ff_hot was not a tail. In the two steps that return x1 to zero, x1 had settled within 8.5 ns and then moved by 0.7 to 1.4 mV in the last 0.2 ns of the window. Phi2 begins to fall, after a bump of 30 mV from its driver, before it crosses 90 % of the supply, and the channel charge of the phi2 top-plate gates leaves through the top plates. Each top plate sees its four DAC units in series with their reference switches, and the vrefp path (4 um nfet and 40 um pfet, 146 ohm at ff_hot) had three times the resistance of the vrefn path (20 um nfet, 49 ohm). At code 2 both sides carry two units of each path and the kick is common mode. At codes 1 and 4 the sides differ, and the kick became differential in proportion to the difference (+0.65 mV at code 1, -1.37 mV at code 4). The vrefp pfets are now 100 um, which gives 60 to 74 ohm against 49 to 97 ohm for the vrefn path over the four corners. The kick at ff_hot is now below 0.05 mV at every code.
+
+At ss_cold the first step after `cal` ran while the output common mode of `ota1` was still 0.13 to 0.19 V above vcm. The bias lines need about 150 ns after the supply ramp to charge the gates of the `ota1` sources, and the switched-capacitor common-mode feedback then removes only a third of its error per clock. The high output came within 0.17 V of the fold node, the p cascode left saturation, and the gate kick at the end of the window became differential (+0.84 mV with x1 at -0.4 V). With every step moved ten clocks later in a scratch deck, the same circuit settled in 9.61 to 9.67 ns with kicks under 0.2 mV. In steady state the feedback holds the output at vcm plus the offset of the control gate from `vbn`, and with 90 um of sink the sources needed the control gate 42 to 73 mV above `vbn`. The sinks are now 66 um fixed and 54 um controlled. With the outputs held at vcm this puts the control gate within -5 to +9 mV of `vbn` at the four corners, so the output common mode is much closer to vcm from the first step on, and the kick of that step at ss_cold fell from +0.84 to +0.36 mV. The total sink current is set by the sources, so the supply current does not change. The wider vrefp gates add about 0.4 pF of switched gate per DAC unit, an estimated 0.1 mW at 40 MHz, which has not been measured in the `mod` bench.
+
+| Corner | settle before (ns) | settle after (ns) | tracking error after (mV) | `dm_pm_deg` after | `cm_pm_deg` after |
+|---|---|---|---|---|---|
+| tt | 9.70 | 9.13 | 0.11 | 79.6 | 99.1 |
+| ss_cold | 10.51 | 9.88 | 10.6 | 67.4 | 105.6 |
+| ss_hot | 9.96 | 9.93 | 4.9 | 77.9 | 101.5 |
+| ff_hot | 10.81 | 8.54 | -0.25 | 76.8 | 99.4 |
+
+The figures are from the `int1` and `ota1` benches on the schematic (`signoff sim signoff/cresmo.toml int1 --corner C`, then `ota1`), 2026-12-20. One `int1` run took 55 to 81 s of CPU.
+
+The margin left at ss_cold and ss_hot is small. Both corners now settle linearly with a time constant of about 1.35 ns, the sum of the amplifier's own (about 0.85 ns) and the phi2 top-plate gates and DAC switches in series with Cs1 (about 0.5 ns at ss_cold). At ss_cold the nfet of the top-plate gate is off at 0.9 V and the 240 um pfet alone gives 100 ohm. An ideal top-plate switch in a scratch deck brought the time constant to 1.0 ns. At ss_hot the window closes 9.98 ns after phi2d, so 9.93 ns leaves almost nothing. A wider top-plate pfet is the next place to gain margin at ss_cold, at the cost of more load on the phi2 lines of `clkgen`. Two further changes were tried and not kept. Bias branches carrying three times the current brought the bias lines up in about 60 ns but gained only 0.05 ns at ss_cold, and with twice the current the `ota1` loop bench at ss_hot found no operating point. A tail 20 % wider at the same source current gave 9.57 ns at ss_cold, but the holding-loop margin at ss_cold fell to 61 degrees.
