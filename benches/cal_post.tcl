@@ -4,9 +4,9 @@ package require cresmo
 # clock and level schedule of benches/cal.sp
 set first_fall 50e-9
 set period 25e-9
-set before_levels {2 21}
-set decision_levels {64 69}
-set after_levels {70 84}
+set before_levels {0 19}
+set decision_levels {60 67}
+set after_levels {67 85}
 
 # sublists of a table between two times
 proc window {table names t0 t1} {
@@ -80,31 +80,6 @@ if {[catch {
         }
     }
 
-    # decision time at 5 mV beyond each flip, both polarities
-    set delays {}
-    foreach c {0 1 2 3} {
-        foreach polarity {1 0} {
-            set points {}
-            lassign $decision_levels k0 k1
-            for {set k $k0} {$k <= $k1} {incr k} {
-                if {$decision($c,$k) == $polarity && [info exists delay($c,$k)]} {
-                    set overdrive [expr {abs($q($k) - $offset(after,$c))}]
-                    lappend points [list $overdrive $delay($c,$k)]
-                }
-            }
-            set overdrives {}
-            set times {}
-            foreach point [lsort -real -index 0 $points] {
-                lappend overdrives [lindex $point 0]
-                lappend times [lindex $point 1]
-            }
-            if {[llength $overdrives] < 2} {
-                error "comparator $c has [llength $overdrives] timed decisions of polarity $polarity"
-            }
-            lappend delays [cresmo::interp 0.005 $overdrives $times]
-        }
-    }
-
     # calibration length in clocks, from reset release to done
     set times [dict get $logic time]
     set t_release [cresmo::crossing $times [dict get $logic v(rst0)] $half rise 0]
@@ -146,7 +121,6 @@ foreach c {0 1 2 3} {
     lappend residuals [expr {1e3 * $offset(after,$c)}]
 }
 cresmo::figure residual_offset_mv [expr {abs([cresmo::worst $residuals])}]
-cresmo::figure decision_ns [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
 if {[llength $steps] > 0} {
     cresmo::figure trim_step_mv [expr {1e3 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]
 } else {
@@ -157,4 +131,41 @@ foreach c {0 1 2 3} {
     cresmo::figure trim${c}_code $code($c) %d
     cresmo::figure offset_before${c}_mv [expr {1e3 * $offset(before,$c)}]
     cresmo::figure offset_after${c}_mv [expr {1e3 * $offset(after,$c)}]
+}
+
+# the decision time comes last, so a comparator left far from zero still shows its offsets
+if {[catch {
+    # decision time at 5 mV beyond each flip, both polarities
+    set delays {}
+    foreach c {0 1 2 3} {
+        set slowest($c) 0
+        foreach polarity {1 0} {
+            set points {}
+            lassign $decision_levels k0 k1
+            for {set k $k0} {$k <= $k1} {incr k} {
+                if {$decision($c,$k) == $polarity && [info exists delay($c,$k)]} {
+                    set overdrive [expr {abs($q($k) - $offset(after,$c))}]
+                    lappend points [list $overdrive $delay($c,$k)]
+                }
+            }
+            set overdrives {}
+            set times {}
+            foreach point [lsort -real -index 0 $points] {
+                lappend overdrives [lindex $point 0]
+                lappend times [lindex $point 1]
+            }
+            if {[llength $overdrives] < 2} {
+                error "comparator $c has [llength $overdrives] timed decisions of polarity $polarity"
+            }
+            set delay_5mv [cresmo::interp 0.005 $overdrives $times]
+            lappend delays $delay_5mv
+            set slowest($c) [expr {max($slowest($c), $delay_5mv)}]
+        }
+    }
+} message]} {
+    fail $message
+}
+cresmo::figure decision_ns [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
+foreach c {0 1 2 3} {
+    cresmo::figure decision${c}_ns [expr {1e9 * $slowest($c)}]
 }

@@ -17,3 +17,22 @@ KLU took 61 s against 93 s for the default sparse solver on a 12-clock run of th
 set `reltol=2e-3`, which took that run from 57 s to 40 s. The decimated DC mean is held to 1 % of full scale
 and the loop suppresses a small charge error in the integrators, so the `mod` figures are taken at that
 tolerance. The `cal` deck keeps `reltol=1e-4`, because the comparators decide on fractions of a millivolt.
+
+## Cost of the cal bench
+
+The first `cal` deck (93 clocks) took 595 s of CPU at tt without mismatch and 476 s at ff_hot with mismatch. A run saved in full over 1 µs at tt had 516 accepted and 216 rejected time points a clock, 3.7 Newton iterations a point, and spent 72 % of its time loading devices. The count of points hardly depends on what the comparators do. It was 543 a clock in the sweep before trim, 518 during calibration, 553 for the decision pairs and 544 in the sweep after trim. About 190 points a clock fall 2 to 5 ns after the falling edge of `clk` (φ1 and φ1d fall, φ2 and φ2d rise) and about 200 between 12.5 and 16 ns (`clk` rises, `lat` falls, φ2 falls, φ1 rises), while the evaluation of the four comparators takes about 25.
+
+The nodes that limit the step were found from a third-difference estimate of the truncation error at every step below 0.3 ns. The clock generator held between 65 % and 80 % of those steps, mostly its phase lines, the inverters of its delay chain and the internal body nodes of its large `nfet_01v8_lvt` drivers (`xmnp2dd`, `xmnp2de`, `xmnp2e`, `xmnlat2`). The comparators held about 8 %. With the quantizer taken out of a 400 ns run, the time points stayed the same (7830 against 7958) and the CPU time fell from 80 s to 16 s. The clock generator therefore sets the number of steps, and the 308 transistors of the four comparators set the cost of each step.
+
+| Change, 400 ns at tt unless noted | CPU time |
+|---|---|
+| first deck | 80 s |
+| `method=gear` | 117 s |
+| `xtrtol=20` | 62 s |
+| `xtrtol=70` (wrong decisions, see the quantizer notes) | 37 s |
+| integrator gate loads on all eight phases | 69 s |
+| maximum step of 2 ns, whole run | -15 % |
+
+The deck now runs 88 clocks instead of 93. The sweep before trim starts two clocks earlier (the adder read the first level within 0.01 mV of the second in the first deck), reset is released two clocks before that sweep ends, because `cal` rises only on the third rising edge, and the sweep after trim starts from the last decision pair at -8 mV. The phases carry the gate capacitance of the `integrator1` and `integrator2` switches (0.17 to 1.77 pF) instead of 100 fF on four of them, which also gives the adder the edges it sees in the core. Every comparator transistor has `nrd=0` and `nrs=0`, which removes two internal nodes from each of them, as in the core notes.
+
+The sample-1 runs of the final cell then took 572 s at tt, 523 s at ff_hot and 623 s at ss_cold, with eight simulations sharing the eight cores. The first deck with the first cell, run at ss_cold beside them, took 765 s, so the cut at the slowest corner is about 19 %. Through `signoff sim` without mismatch, the final deck took 700 s at tt, 658 s at ff_hot and 746 s at ss_cold on the same loaded machine, so the CPU time of a run moves by a quarter or more with the load, and only runs made side by side compare. A run is still about eight times the 75 s that the plan allows, and the 4-minute time-out still cuts it. The clock generator sets the steps and the comparators set the cost of each step, and neither can be cut further from the deck without loosening the tolerance that the decisions need.
