@@ -54,8 +54,8 @@ the finding, or says plainly that nothing covers it yet.
      - The offset-binary code spans -16 to +15 steps, so a 1.6 mV step reaches only +24 mV.
      - minor
      - The trim step is at least 1.67 mV at the weakest corner and at most 4 mV at the strongest.
-     - ``make cal`` prints the codes and the offsets before and after trim; the trim bench of R2 is not built
-       yet and stands in ``signoff/pending``.
+     - ``trim`` bench, row ``trim_range`` (both shifts at least 25 mV, step printed) at every corner;
+       ``make cal`` prints the codes and the offsets before and after trim.
    * - DR7
      - In the holding phase the first OTA's feedback factor is 0.94 with a 1.6 pF load, so its crossover
        is three times higher, and 60 degrees in the integrating phase leaves about 29 in the holding one.
@@ -89,9 +89,9 @@ the finding, or says plainly that nothing covers it yet.
    * - R2
      - Nothing held the trim range, and a step of 1 mV (+-16 mV) passes every row.
      - serious
-     - The shift from mid-scale to codes 0 and 31 is to be measured at every corner and held to at least
+     - The shift from mid-scale to codes 0 and 31 is measured at every corner and held to at least
        25 mV each way, in a row of the project's own configuration.
-     - Not built yet: the trim bench stands in ``signoff/pending``.
+     - ``trim`` bench, row ``trim_range`` of the project's configuration at every corner (no mismatch).
    * - R3
      - Residual offset and decision time are rows on the extracted quantizer, but the plan measures them
        on schematics, where layout wiring is missing from the latch nodes.

@@ -29,3 +29,31 @@ proc cresmo::flip_point {inputs decisions} {
     }
     return [lindex $flips 0]
 }
+
+# flip-point shifts of a trim from its middle code to its lowest and highest codes, each
+# positive where the higher code moves the flip point up. The range is the smaller shift.
+proc cresmo::trim_shifts {flips codes} {
+    if {[llength $flips] != 3 || [llength $codes] != 3} {
+        error "need flip points at three codes, not [llength $flips] at [llength $codes]"
+    }
+    foreach flip $flips {
+        if {![string is double -strict $flip] || [catch {expr {abs($flip) < 1e300}} finite] || !$finite} {
+            error "flip point '$flip' is not a finite number"
+        }
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "code '$code' is not an integer"
+        }
+    }
+    lassign $flips flip_lowest flip_middle flip_highest
+    lassign $codes code_lowest code_middle code_highest
+    if {!($code_lowest < $code_middle && $code_middle < $code_highest)} {
+        error "codes $codes are not ascending"
+    }
+
+    set low [expr {double($flip_middle) - $flip_lowest}]
+    set high [expr {double($flip_highest) - $flip_middle}]
+    return [dict create low $low high $high range [expr {min($low, $high)}] \
+                step [expr {(double($flip_highest) - $flip_lowest) / ($code_highest - $code_lowest)}]]
+}
