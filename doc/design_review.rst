@@ -21,7 +21,9 @@ the finding, or says plainly that nothing covers it yet.
      - serious
      - Each comparator has a half-step element, switched by ``cal``, that biases the search toward keeping a
        bit by half a step. It is removed when ``cal`` falls, so the residual is within half a step.
-     - ``cal`` bench, row ``residual_offset`` over ten samples at every corner.
+     - ``cal`` bench, row ``residual_offset`` over ten samples at every corner. Its runs are cut at 4 minutes
+       in CI and give no figure yet (``signoff/pending``); single samples run outside sign-off are in
+       ``doc/notes/quant.md``.
    * - DR2
      - Standard transmission gates pass nothing between 0.91 and 1.20 V at ss_cold and 1.62 V, so an input
        of +0.5 FS samples 0.145 V low. A step taken at VCM would not show it.

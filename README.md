@@ -26,39 +26,53 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 
 ## Results
 
-The figures below are from schematic runs at tt (1.8 V, 27 C) on 2026-12-20: `signoff sim signoff/cresmo.toml
-ota1 ota2 int1 --corner tt`, `signoff sim signoff/cresmo.toml mod --corner tt` and `make cal CORNER=tt`
-(no mismatch). Each row is the specification's, and the table is the one that `signoff sim` writes in
-`spec/table.md`.
+The figures below are from `signoff run signoff/cresmo.toml` inside `.ci/run`, in a clean clone of commit
+17232d9 on 2026-12-20, on the schematic. Each row is the specification's, except `trim_range`, which is
+the project's own, and the table is the one that signoff writes in `spec/table.md`.
 
-| Row | Limit | tt | Unit | Status |
-|---|---|---|---|---|
-| whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.070 | % FS | met on the schematic |
-| total power during conversion (`power`) | at most 7.5 | 6.66 | mW | met on the schematic |
-| first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 9.70 | ns | met on the schematic |
-| ota1 differential loop margin, worst network | at least 60 | 79.6 | deg | met on the schematic |
-| ota1 common-mode loop margin, worst network | at least 45 | 99.9 | deg | met on the schematic |
-| ota2 differential loop margin, worst network | at least 60 | 88.9 | deg | met on the schematic |
-| ota2 common-mode loop margin, worst network | at least 45 | 102.8 | deg | met on the schematic |
-| residual offset after trim, worst of four (`residual_offset`, no mismatch) | at most 2 | 1.42 | mV | measured, not yet on ten samples |
-| reset release to calibration done (`cal_clocks`, no mismatch) | at most 128 | 42 | clocks | measured, not yet on ten samples |
-| decision time at 5 mV overdrive (`decision_time`, no mismatch) | at most 3 | 0.76 | ns | measured, not yet on ten samples |
+| Row | Limit | tt | Worst | Unit | Status |
+|---|---|---|---|---|---|
+| whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.073 | | % FS | met |
+| the same at every corner (`mod_corners`) | at most 1 | 0.073 | 0.079 (ff_hot) | % FS | met |
+| total power during conversion (`power`) | at most 7.5 | 6.72 | | mW | met |
+| first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 9.13 | 9.93 (ss_hot) | ns | met |
+| ota1 differential loop margin, worst network | at least 60 | 79.6 | 67.4 (ss_cold) | deg | met |
+| ota1 common-mode loop margin, worst network | at least 45 | 99.1 | 99.1 (tt) | deg | met |
+| ota2 differential loop margin, worst network | at least 60 | 88.9 | 67.9 (ss_cold) | deg | met |
+| ota2 common-mode loop margin, worst network | at least 45 | 102.8 | 96.8 (ff_hot) | deg | met |
+| trim range, smaller shift from code 10000 to 00000 and 11111 (`trim_range`, no mismatch) | at least 25 | 41.1 | 29.1 (ss_cold) | mV | met |
+| residual offset after trim, worst of four over ten samples (`residual_offset`) | at most 2 | | | mV | not measured, runs cut |
+| reset release to calibration done (`cal_clocks`) | at most 128 | | | clocks | not measured, runs cut |
+| decision time at 5 mV overdrive (`decision_time`) | at most 3 | | | ns | not measured, runs cut |
 
-The decimated means at tt were -0.5007, 0.0000, 0.3503 and 0.5006 for inputs of -0.5, 0, +0.35 and +0.5 of
-full scale. The first integrator settles in 10.51 ns at ss_cold and 10.81 ns at ff_hot, over its limit, and
-9.96 ns at ss_hot (`signoff sim signoff/cresmo.toml int1 --corner C`). What is not met or not built yet is
-listed, with its reason, in `signoff/pending`. A `cal` run with mismatch at tt left residual offsets of 2.3 to
-7 mV, because the trim weights of the present comparator are not monotonic (`doc/notes/quant.md`). Also pending: the model and its SNDR, the logic bench and flow, the drawn
-quantizer, the trim-range bench and the datasheet are not built yet.
+The decimated means at tt were -0.5007, 0.0000, 0.3505 and 0.5007 for inputs of -0.5, 0, +0.35 and +0.5 of
+full scale, and at ss_cold -0.5004, 0.0000, 0.3498 and 0.5002. The `cal` runs are cut by their time-out in
+CI (see below), so its three rows stand in `signoff/pending`. Outside sign-off, the `cal` deck on mismatch
+sample 1 left worst residuals of 1.72 mV at tt, 1.69 mV at ff_hot and 1.38 mV at ss_cold, with 42 clocks of
+calibration and decision times of at most 0.97 ns (`doc/notes/quant.md`). What is not met or not built yet
+is listed, with its reason, in `signoff/pending`: the `cal` rows, the model and its SNDR, the logic bench and
+flow, the drawn quantizer, the 200-seed sweep and the datasheet.
 
 ## Verification time
 
-One whole-core `mod` deck takes about 24 CPU minutes at tt (341 clocks, about 4 s a clock), and `signoff run`
-runs 16 of them (four DC inputs at four corners). One `cal` run takes about 12 CPU minutes at tt, and the
-locked rows ask for 40 (ten mismatch samples at four corners). Both together do not fit the 120 minutes that CI
-has on 8 cores, so each `cal` run is cut at 4 minutes (`minutes` of the bench in `signoff/cresmo.toml`) and
-its rows stand in `signoff/pending` until the bench is made cheaper. `.ci/run` prints the wall time of every
-bench run of its sign-off and of the whole check.
+The same `.ci/run` took 3,798 s for `make check` on 8 cores. `.ci/run` prints the wall time of each bench run
+from its run folder:
+
+| Bench | Runs | Longest (s) | Total (s) |
+|---|---|---|---|
+| `mod` | 4 corners, four ngspice runs each | 2,520 | 8,727 |
+| `int1` | 4 | 199 | 742 |
+| `trim` | 4 | 46 | 160 |
+| `ota1` | 4 | 40 | 91 |
+| `ota2` | 4 | 27 | 47 |
+| `cal` | 40, each cut at 4 minutes | | |
+
+One `mod` run of 341 clocks takes about 24 CPU minutes at tt, and signoff starts all 16 at once. One `cal`
+run of 88 clocks takes about 10 CPU minutes (the clock generator sets the count of time points and the 308
+comparator transistors the cost of each, see `doc/notes/simulation.md`), and the locked rows ask for 40 (ten
+mismatch samples at four corners). Both together do not fit the 120 minutes that CI has on 8 cores, so each
+`cal` run is cut at 4 minutes (`minutes` of the bench in `signoff/cresmo.toml`) and its rows stand in
+`signoff/pending` until the bench is made cheaper. `make cal` lifts that time-out.
 
 ## Use
 
