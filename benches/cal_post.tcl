@@ -34,13 +34,9 @@ if {[catch {
     }
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
-    set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) quantizer.txt]]
+    set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) quantizer.txt] \
+                  {time v(lat) v(qp) v(qn) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3)}]
     set logic [cresmo::read_columns [file join $env(SIGNOFF_DIR) logic.txt]]
-    foreach name {time v(lat) v(qp) v(qn) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3)} {
-        if {![dict exists $wave $name]} {
-            error "quantizer.txt has no column $name"
-        }
-    }
 
     # one evaluation per level: input at the latch instant, decision time, held decision
     set last_level [lindex $after_levels 1]

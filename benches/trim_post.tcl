@@ -19,16 +19,11 @@ if {[catch {
     }
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
-    set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) trim.txt]]
     set names {v(lat)}
     foreach site $sites {
         lappend names v(inp_$site) v(inn_$site) v(d_$site)
     }
-    foreach name [linsert $names 0 time] {
-        if {![dict exists $wave $name]} {
-            error "trim.txt has no column $name"
-        }
-    }
+    set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) trim.txt] [linsert $names 0 time]]
 
     # input at the start of each latch pulse of the staircase, decision once held
     set all_times [dict get $wave time]

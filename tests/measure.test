@@ -35,6 +35,15 @@ test read_columns-6 {empty table fails} -body {
     cresmo::read_columns [write_case table6.txt "time v(a)\n"]
 } -returnCodes error -match glob -result {*has no rows}
 
+test read_columns-7 {required columns present} -body {
+    set table [cresmo::read_columns [write_case table7.txt "time v(a) v(b)\n0 1 2\n"] {time v(b)}]
+    dict get $table v(b)
+} -result 2
+
+test read_columns-8 {a required column that is missing fails} -body {
+    cresmo::read_columns [write_case table8.txt "time v(a)\n0 1\n"] {time v(a) v(b)}
+} -returnCodes error -match glob -result {table * has no column v(b)}
+
 # interpolation and crossings
 
 test interp-1 {midpoint} -body {

@@ -1,7 +1,7 @@
 namespace eval cresmo {}
 
 # wrdata table with a header of vector names (wr_singlescale, wr_vecnames)
-proc cresmo::read_columns {path} {
+proc cresmo::read_columns {path {required {}}} {
     if {![file readable $path]} {
         error "no table at $path"
     }
@@ -32,6 +32,11 @@ proc cresmo::read_columns {path} {
                 error "line $row of $path: '$value' is not a number"
             }
             dict lappend table $name $value
+        }
+    }
+    foreach name $required {
+        if {![dict exists $table $name]} {
+            error "table $path has no column $name"
         }
     }
     return $table
