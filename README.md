@@ -27,7 +27,7 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 ## Results
 
 The figures below are from `signoff run signoff/cresmo.toml` inside `.ci/run`, in a clean clone of commit
-17232d9 on 2026-12-20, on the schematic. Each row is the specification's, except `trim_range`, which is
+d80ab89 on 2026-12-20, on the schematic. Each row is the specification's, except `trim_range`, which is
 the project's own, and the table is the one that signoff writes in `spec/table.md`.
 
 | Row | Limit | tt | Worst | Unit | Status |
@@ -55,16 +55,17 @@ flow, the drawn quantizer, the 200-seed sweep and the datasheet.
 
 ## Verification time
 
-The same `.ci/run` took 3,798 s for `make check` on 8 cores. `.ci/run` prints the wall time of each bench run
-from its run folder:
+The same `.ci/run` took 4,091 s for `make check` on 8 cores, well over the specification's aim of 30 minutes.
+`.ci/run` prints the wall time of each bench run from its run folder, and counts apart the runs that did not
+finish:
 
 | Bench | Runs | Longest (s) | Total (s) |
 |---|---|---|---|
-| `mod` | 4 corners, four ngspice runs each | 2,520 | 8,727 |
-| `int1` | 4 | 199 | 742 |
-| `trim` | 4 | 46 | 160 |
-| `ota1` | 4 | 40 | 91 |
-| `ota2` | 4 | 27 | 47 |
+| `mod` | 4 corners, four ngspice runs each | 2,802 | 9,567 |
+| `int1` | 4 | 205 | 785 |
+| `trim` | 4 | 40 | 147 |
+| `ota1` | 4 | 42 | 89 |
+| `ota2` | 4 | 31 | 55 |
 | `cal` | 40, each cut at 4 minutes | | |
 
 One `mod` run of 341 clocks takes about 24 CPU minutes at tt, and signoff starts all 16 at once. One `cal`
