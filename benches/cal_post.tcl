@@ -29,9 +29,7 @@ proc fail {message} {
 }
 
 if {[catch {
-    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-        error "SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    }
+    cresmo::require_env SIGNOFF_DIR SIGNOFF_VDD
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
     set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) quantizer.txt] \

@@ -14,9 +14,7 @@ proc fail {message} {
 }
 
 if {[catch {
-    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-        error "SIGNOFF_DIR and SIGNOFF_VDD must be set"
-    }
+    cresmo::require_env SIGNOFF_DIR SIGNOFF_VDD
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
     set names {v(lat)}

@@ -50,11 +50,7 @@ if {[dict size $benches] == 0 && [dict size $cut] == 0} {
 
 puts [format "%-8s %5s %9s %9s %5s" bench runs longest_s total_s cut]
 set whole 0
-foreach bench [lsort [concat [dict keys $benches] [dict keys $cut]]] {
-    if {[info exists done($bench)]} {
-        continue
-    }
-    set done($bench) 1
+foreach bench [lsort -unique [concat [dict keys $benches] [dict keys $cut]]] {
     set seconds {}
     if {[dict exists $benches $bench]} {
         set seconds [dict get $benches $bench]

@@ -44,6 +44,29 @@ test read_columns-8 {a required column that is missing fails} -body {
     cresmo::read_columns [write_case table8.txt "time v(a)\n0 1\n"] {time v(a) v(b)}
 } -returnCodes error -match glob -result {table * has no column v(b)}
 
+test require_env-1 {variables that are set pass} -body {
+    set ::env(CRESMO_TEST_A) 1
+    set ::env(CRESMO_TEST_B) 0.9
+    cresmo::require_env CRESMO_TEST_A CRESMO_TEST_B
+} -cleanup {
+    unset -nocomplain ::env(CRESMO_TEST_A) ::env(CRESMO_TEST_B)
+} -result {}
+
+test require_env-2 {a missing variable fails} -body {
+    set ::env(CRESMO_TEST_A) 1
+    unset -nocomplain ::env(CRESMO_TEST_B)
+    cresmo::require_env CRESMO_TEST_A CRESMO_TEST_B
+} -cleanup {
+    unset -nocomplain ::env(CRESMO_TEST_A)
+} -returnCodes error -result {CRESMO_TEST_A and CRESMO_TEST_B must be set}
+
+test require_env-3 {an empty variable fails} -body {
+    set ::env(CRESMO_TEST_A) ""
+    cresmo::require_env CRESMO_TEST_A
+} -cleanup {
+    unset -nocomplain ::env(CRESMO_TEST_A)
+} -returnCodes error -result {CRESMO_TEST_A must be set}
+
 # interpolation and crossings
 
 test interp-1 {midpoint} -body {

@@ -1,5 +1,14 @@
 namespace eval cresmo {}
 
+# environment variables that a bench script cannot run without
+proc cresmo::require_env {args} {
+    foreach name $args {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "[join $args { and }] must be set"
+        }
+    }
+}
+
 # wrdata table with a header of vector names (wr_singlescale, wr_vecnames)
 proc cresmo::read_columns {path {required {}}} {
     if {![file readable $path]} {
