@@ -3,18 +3,29 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := build/layout/comparator.gds build/layout/ladder.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all netlist cosim test check cal mod
+.PHONY: all netlist cosim test check cal mod crossed layout-draw extract layout
 
-all: netlist cosim
+all: netlist cosim layout-draw extract
 
 netlist: $(NETLISTS)
 
 cosim: build/cosim/cal_ctrl_cosim.so
+
+layout-draw: $(LAYOUTS)
+
+extract: build/extracted/comparator.merged.spice
+
+# the designer's run draws, signs off the quantizer and then runs the calibration bench
+layout: layout-draw
+	signoff run signoff/quantizer.toml
+	$(MAKE) cal
 
 test:
 	tclsh tests/all.tcl
@@ -26,13 +37,33 @@ check: all test
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the corner is checked before anything is built or simulated; a designer's run lifts the
-# time-out that keeps the cal bench inside CI's budget
-cal mod:
-	@options=$$(tclsh scripts/corner.tcl $(CORNER) $(VDD) $(TEMP)) || exit 2; \
+# the corner is checked before anything is built or simulated; make cal runs mismatch samples
+# 1 and 2, the fewest signoff sim takes (SEED picks another draw), with the sweep before trim
+SEED ?=
+corner_options = tclsh scripts/corner.tcl corner=$(CORNER) vdd=$(VDD) temp=$(TEMP)
+
+cal:
+	@options=$$($(corner_options)) || exit 2; \
 	$(MAKE) --no-print-directory all && mkdir -p build/run && \
-	sed 's/^minutes = [0-9]*$$/minutes = 90/' signoff/cresmo.toml > build/run/cresmo.toml && \
-	signoff sim build/run/cresmo.toml $@ $$options --out build/run/$@
+	cat signoff/cresmo.toml benches/cal_before.toml > build/run/cresmo.toml && \
+	signoff sim build/run/cresmo.toml cal cal_before $$options --samples 2 \
+	  $(if $(SEED),--seed $(SEED)) -j 2 --out build/run/cal
+
+mod:
+	@options=$$($(corner_options)) || exit 2; \
+	$(MAKE) --no-print-directory all && \
+	signoff sim signoff/cresmo.toml mod $$options --out build/run/mod
+
+# each bench once at every crossed corner, one ngspice run at a time
+CROSSED := ff_hot_low,ss_cold_high,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high
+BENCH ?= trim
+
+crossed: all
+	@mkdir -p build/run
+	{ cat benches/crossed.toml; sed -e '/^include = /d' -e '/^\[\[fault\]\]/,/^$$/d' signoff/cresmo.toml; } \
+	  > build/run/crossed.toml
+	signoff sim build/run/crossed.toml $(BENCH) --corner $(CROSSED) --samples 0 -j 1 \
+	  --out build/run/crossed_$(BENCH)
 
 # xschem needs its own folder under HOME, and undo in memory so parallel runs do not collide
 build/spice/%.spice: cells/%.sch
@@ -48,3 +79,18 @@ build/cosim/cal_ctrl_cosim.so: rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
 	cd build/cosim && ngspice -- vlnggen --top-module cal_ctrl_cosim -Wall \
 	  ../../rtl/cal_ctrl_cosim.v ../../rtl/cal_ctrl.sv
 	@test -s $@ || { echo "vlnggen wrote no library for $<" >&2; exit 1; }
+
+# the benches simulate Magic's extraction of the comparator with its parallel copies merged
+# into one instance each, which halves the cost of a quantizer run
+build/extracted/comparator.merged.spice: build/layout/comparator.gds build/spice/comparator.spice \
+  scripts/merge_parallel.tcl lib/cresmo/netlist.tcl
+	signoff extract signoff/quantizer.toml comparator
+	tclsh scripts/merge_parallel.tcl build/extracted/comparator.spice $@
+
+# magic reads its script from the command line and stdin is closed, so a script that stops
+# early ends the run instead of waiting at the prompt
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/rows.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log" >&2; exit 1; }

@@ -1,12 +1,13 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require cresmo
 
-# clock and level schedule of benches/cal.sp
+# clock and level schedule of benches/cal.sp and benches/cal_before.sp
 set first_fall 50e-9
 set period 25e-9
-set before_levels {0 19}
-set decision_levels {60 67}
-set after_levels {67 85}
+set schedules {
+    trimmed {last 69 calibration {38 40} decision {42 49} after {49 69}}
+    untrimmed {last 19 before {0 19}}
+}
 
 # sublists of a table between two times
 proc window {table names t0 t1} {
@@ -28,28 +29,46 @@ proc fail {message} {
     exit 1
 }
 
+proc sweep {k0 k1 c} {
+    global q decision
+    set inputs {}
+    set decisions {}
+    for {set k $k0} {$k <= $k1} {incr k} {
+        lappend inputs $q($k)
+        lappend decisions $decision($c,$k)
+    }
+    return [list $inputs $decisions]
+}
+
+set mode [lindex $argv 0]
+if {[llength $argv] != 1 || ![dict exists $schedules $mode]} {
+    fail "usage: cal_post.tcl [join [dict keys $schedules] |]"
+}
+set schedule [dict get $schedules $mode]
+
 if {[catch {
     cresmo::require_env SIGNOFF_DIR SIGNOFF_VDD
     set vdd $env(SIGNOFF_VDD)
     set half [expr {$vdd / 2.0}]
     set wave [cresmo::read_columns [file join $env(SIGNOFF_DIR) quantizer.txt] \
-                  {time v(lat) v(qp) v(qn) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3)}]
-    set logic [cresmo::read_columns [file join $env(SIGNOFF_DIR) logic.txt]]
+                  {time v(lat) v(qp) v(qn) v(d0) v(d1) v(d2) v(d3)}]
 
-    # one evaluation per level: input at the latch instant, decision time, held decision
-    set last_level [lindex $after_levels 1]
+    # one evaluation per level: input and its common mode at the latch instant, decision time, held decision
+    set last_level [dict get $schedule last]
     for {set k 0} {$k <= $last_level} {incr k} {
         set fall [expr {$first_fall + ($k + 1) * $period}]
-        lassign [window $wave {v(lat) v(qp) v(qn) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3)} \
+        lassign [window $wave {v(lat) v(qp) v(qn) v(d0) v(d1) v(d2) v(d3)} \
                      [expr {$fall - 2e-9}] [expr {$fall + 12e-9}]] \
-            times lat qp qn inp inn d0 d1 d2 d3
+            times lat qp qn d0 d1 d2 d3
         set t_start [cresmo::crossing $times $lat [expr {0.1 * $vdd}] rise [expr {$fall - 1e-9}]]
         set t_latch [cresmo::crossing $times $lat $half rise $t_start]
         if {$t_latch > $fall + 2e-9} {
             error "latch clock of level $k rises [expr {($t_latch - $fall) * 1e9}] ns after the clock"
         }
-        set q($k) [expr {[cresmo::sample_at $times $qp $t_start] - [cresmo::sample_at $times $qn $t_start]}]
-        set u($k) [expr {[cresmo::sample_at $times $inp $t_start] - [cresmo::sample_at $times $inn $t_start]}]
+        set qp_latch [cresmo::sample_at $times $qp $t_start]
+        set qn_latch [cresmo::sample_at $times $qn $t_start]
+        set q($k) [expr {$qp_latch - $qn_latch}]
+        set common($k) [expr {($qp_latch + $qn_latch) / 2.0}]
         foreach c {0 1 2 3} values [list $d0 $d1 $d2 $d3] {
             set level [cresmo::sample_at $times $values [expr {$t_latch + 8e-9}]]
             set decision($c,$k) [expr {$level > $half}]
@@ -59,19 +78,48 @@ if {[catch {
             }
         }
     }
+} message]} {
+    fail $message
+}
 
-    # offsets before and after trim, at the comparator input
-    foreach c {0 1 2 3} {
-        foreach phase {before after} {
-            lassign [set ${phase}_levels] k0 k1
-            set inputs {}
-            set decisions {}
-            for {set k $k0} {$k <= $k1} {incr k} {
-                lappend inputs $q($k)
-                lappend decisions $decision($c,$k)
-            }
-            set offset($phase,$c) [cresmo::flip_point $inputs $decisions]
+# untrimmed: codes at mid-scale, calibration held off
+if {$mode eq "untrimmed"} {
+    if {[catch {
+        lassign [dict get $schedule before] k0 k1
+        foreach c {0 1 2 3} {
+            set before($c) [cresmo::flip_point {*}[sweep $k0 $k1 $c]]
         }
+    } message]} {
+        fail $message
+    }
+    foreach c {0 1 2 3} {
+        cresmo::figure offset_before${c}_mv [expr {1e3 * $before($c)}]
+    }
+
+    # adder scaling from the two ends of the sweep, against the input levels of the deck
+    cresmo::figure adder_scale [expr {($q($k1) - $q($k0)) / 0.72}]
+    cresmo::figure offset_before_mv [expr {1e3 * abs([cresmo::worst [lmap c {0 1 2 3} {set before($c)}]])}]
+    exit 0
+}
+
+if {[catch {
+    set logic [cresmo::read_columns [file join $env(SIGNOFF_DIR) logic.txt] {time v(clk) v(rst0) v(done)}]
+
+    # residual offsets after trim, each the end of its flip bracket farther from zero
+    lassign [dict get $schedule after] k0 k1
+    foreach c {0 1 2 3} {
+        set residual($c) [cresmo::flip_bound {*}[sweep $k0 $k1 $c]]
+    }
+
+    # common mode of the comparator inputs after trim against that of the last trials
+    lassign [dict get $schedule calibration] c0 c1
+    set trimmed_at 0.0
+    for {set k $c0} {$k <= $c1} {incr k} {
+        set trimmed_at [expr {$trimmed_at + $common($k) / ($c1 - $c0 + 1)}]
+    }
+    set shifts {}
+    for {set k $k0} {$k <= $k1} {incr k} {
+        lappend shifts [expr {$common($k) - $trimmed_at}]
     }
 
     # calibration length in clocks, from reset release to done
@@ -93,38 +141,16 @@ if {[catch {
             set code($c) [expr {2 * $code($c) + ($level > $half)}]
         }
     }
-
-    # trim step from the comparators moved at least three codes
-    set steps {}
-    foreach c {0 1 2 3} {
-        set moved [expr {$code($c) - 16}]
-        if {abs($moved) >= 3} {
-            lappend steps [expr {($offset(after,$c) - $offset(before,$c)) / $moved}]
-        }
-    }
-
-    lassign $before_levels k0 k1
-    set scale [expr {($q($k1) - $q($k0)) / ($u($k1) - $u($k0))}]
 } message]} {
     fail $message
 }
 
 cresmo::figure cal_clocks $clocks
-set residuals {}
-foreach c {0 1 2 3} {
-    lappend residuals [expr {1e3 * $offset(after,$c)}]
-}
-cresmo::figure residual_offset_mv [expr {abs([cresmo::worst $residuals])}]
-if {[llength $steps] > 0} {
-    cresmo::figure trim_step_mv [expr {1e3 * [tcl::mathop::+ {*}$steps] / [llength $steps]}]
-} else {
-    puts stderr "cal_post: no comparator moved three codes, so no trim step"
-}
-cresmo::figure adder_scale $scale
+cresmo::figure residual_offset_mv [expr {1e3 * abs([cresmo::worst [lmap c {0 1 2 3} {set residual($c)}]])}]
+cresmo::figure input_cm_mv [expr {1e3 * [cresmo::worst $shifts]}]
 foreach c {0 1 2 3} {
     cresmo::figure trim${c}_code $code($c) %d
-    cresmo::figure offset_before${c}_mv [expr {1e3 * $offset(before,$c)}]
-    cresmo::figure offset_after${c}_mv [expr {1e3 * $offset(after,$c)}]
+    cresmo::figure offset_after${c}_mv [expr {1e3 * $residual($c)}]
 }
 
 # the decision time comes last, so a comparator left far from zero still shows its offsets
@@ -133,12 +159,13 @@ if {[catch {
     set delays {}
     foreach c {0 1 2 3} {
         set slowest($c) 0
+        set flip [cresmo::flip_point {*}[sweep {*}[dict get $schedule after] $c]]
         foreach polarity {1 0} {
             set points {}
-            lassign $decision_levels k0 k1
+            lassign [dict get $schedule decision] k0 k1
             for {set k $k0} {$k <= $k1} {incr k} {
                 if {$decision($c,$k) == $polarity && [info exists delay($c,$k)]} {
-                    set overdrive [expr {abs($q($k) - $offset(after,$c))}]
+                    set overdrive [expr {abs($q($k) - $flip)}]
                     lappend points [list $overdrive $delay($c,$k)]
                 }
             }

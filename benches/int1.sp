@@ -22,21 +22,22 @@ rclk clk_src clk 50
 
 * input through 200 ohm per side, one level per clock: -1, +1/2, +1 and 0 of full scale
 * each level changes after phi2 falls and is held through the next phi1
-vinp inp_src 0 pwl(0n 0 20n 0.5 195.2n 0.5 195.3n 1.1 220.2n 1.1 220.3n 1.3 245.2n 1.3 245.3n 0.9)
-vinn inn_src 0 pwl(0n 0 20n 1.3 195.2n 1.3 195.3n 0.7 220.2n 0.7 220.3n 0.5 245.2n 0.5 245.3n 0.9)
+vinp inp_src 0 pwl(0n 0 20n 0.5 445.2n 0.5 445.3n 1.1 470.2n 1.1 470.3n 1.3 495.2n 1.3 495.3n 0.9)
+vinn inn_src 0 pwl(0n 0 20n 1.3 445.2n 1.3 445.3n 0.7 470.2n 0.7 470.3n 0.5 495.2n 0.5 495.3n 0.9)
 rinp inp_src inp 200
 rinn inn_src inn 200
 
-* cal holds both integrators in reset for six clocks while the common-mode feedback starts
-vcal cal_src 0 pwl(0n 0 20n {vdd} 170.2n {vdd} 170.3n 0)
+* cal holds both integrators in reset for sixteen clocks
+* the common-mode feedback needs 12 to 15 clocks after the ramp, and the modulator itself releases cal after 47
+vcal cal_src 0 pwl(0n 0 20n {vdd} 420.2n {vdd} 420.3n 0)
 rcal cal_src cal 100
 
 * decisions as sr latch outputs, 2 ns after clk falls: dac levels 0, -1/2, 0, +1
 * so that every level sees a full-scale step and x1 returns to zero after the last
 vd0 d0_src 0 pwl(0n 0 20n {vdd})
-vd1 d1_src 0 pwl(0n 0 20n {vdd} 207n {vdd} 207.1n 0 232n 0 232.1n {vdd})
-vd2 d2_src 0 pwl(0n 0 257n 0 257.1n {vdd})
-vd3 d3_src 0 pwl(0n 0 257n 0 257.1n {vdd})
+vd1 d1_src 0 pwl(0n 0 20n {vdd} 457n {vdd} 457.1n 0 482n 0 482.1n {vdd})
+vd2 d2_src 0 pwl(0n 0 507n 0 507.1n {vdd})
+vd3 d3_src 0 pwl(0n 0 507n 0 507.1n {vdd})
 rd0 d0_src d0 100
 rd1 d1_src d1 100
 rd2 d2_src d2 100
@@ -59,7 +60,7 @@ cqn qn 0 100f
 .control
 set num_threads=1
 save p1 p2 p2d cal x1p x1n inp_src inn_src d0 d1 d2 d3 xint1.topp xint1.topn xint1.xdac0.botp xint1.xdac0.botn
-tran 50p 273n
+tran 50p 523n
 let x1 = v(x1p) - v(x1n)
 let sampled = (v(xint1.topp) - v(xint1.xdac0.botp)) - (v(xint1.topn) - v(xint1.xdac0.botn))
 let input = v(inp_src) - v(inn_src)

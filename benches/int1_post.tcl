@@ -58,6 +58,7 @@ if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_V
 set vdd $env(SIGNOFF_VDD)
 
 set settle {}
+set window {}
 set tracking {}
 set step_error {}
 set levels {}
@@ -82,6 +83,7 @@ foreach row [transfers $times $table $vdd] {
     }
     set window_band [expr {$band * abs($step / $window_step)}]
     lappend settle [expr {1e9 * [cresmo::settle_time $times $x1 $dac_edge $hold $window_band]}]
+    lappend window [expr {1e9 * ($hold - $dac_edge)}]
 
     # the top plates open at phi1 falling, so the charge is frozen there
     set error [expr {[cresmo::sample_at $times $sampled $sampled_at] + [cresmo::sample_at $times $input $sampled_at]}]
@@ -92,6 +94,7 @@ if {[dict size $levels] < 4} {
     error "full-scale steps found at [dict size $levels] input levels, expected 4: [dict keys $levels]"
 }
 cresmo::figure settle_ns [tcl::mathfunc::max {*}$settle]
+cresmo::figure window_ns [tcl::mathfunc::min {*}$window]
 cresmo::figure tracking_error_mv [cresmo::worst $tracking]
 cresmo::figure step_error_pct [cresmo::worst $step_error]
 cresmo::figure measured_steps [llength $settle] %d

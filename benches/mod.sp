@@ -51,13 +51,18 @@ adrive [cal_l done_l t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 * ngspice drops trtol to 1 once XSPICE devices are present, which triples the time points;
 * xtrtol keeps the analog default, and the logic samples decisions 9 ns after they settle
 .option klu reltol=2e-3 xtrtol=7
+* bypass skips devices whose terminals have not moved; it left every decision of a 60-clock
+* run at tt unchanged and the supply energy within 0.03 %
+.option bypass=1
 
 .control
 set num_threads=1
-save d0 d1 d2 d3 cal vdd vrefp_src vrefn_src vcm_src vdd#branch vrefp#branch vrefn#branch vcm#branch
-tran 25n @STOP@ 0 @MAX_STEP@
+save d0 d1 d2 d3 cal xcore.qp xcore.qn vdd vrefp_src vrefn_src vcm_src vdd#branch vrefp#branch vrefn#branch vcm#branch
+* rows one a clock, 0.1 ns before each falling edge of clk, where the comparators take the
+* adder's output and hold the previous decisions
+tran 25n @STOP@ 4.9n @MAX_STEP@
 
-* energies from each source, then one row a clock, 20 ns after each falling edge
+* energies from each source
 let energy_vdd = integ(-v(vdd) * i(vdd))
 let energy_vrefp = integ(-v(vrefp_src) * i(vrefp))
 let energy_vrefn = integ(-v(vrefn_src) * i(vrefn))
@@ -67,10 +72,11 @@ let dec1 = v(d1)
 let dec2 = v(d2)
 let dec3 = v(d3)
 let calibrate = v(cal)
-linearize dec0 dec1 dec2 dec3 calibrate energy_vdd energy_vrefp energy_vrefn energy_vcm
+let adder_cm = (v(xcore.qp) + v(xcore.qn)) / 2
+linearize dec0 dec1 dec2 dec3 calibrate adder_cm energy_vdd energy_vrefp energy_vrefn energy_vcm
 set wr_singlescale
 set wr_vecnames
-wrdata @TABLE@ dec0 dec1 dec2 dec3 calibrate energy_vdd energy_vrefp energy_vrefn energy_vcm
+wrdata @TABLE@ dec0 dec1 dec2 dec3 calibrate adder_cm energy_vdd energy_vrefp energy_vrefn energy_vcm
 rusage totaltime tranpoints
 .endc
 

@@ -114,8 +114,13 @@ if {[llength $failed] > 0} {
 
 # sinc2 mean after calibration and start-up, power over the same window
 set half [expr {$vdd / 2.0}]
+set vcm 0.9
 set errors {}
 set powers {}
+set cm_cal {}
+set cm_conversion {}
+set cm_mean {}
+set cal_mean_clocks 8
 foreach {name level} $inputs {
     if {[catch {cresmo::read_columns [file join $dir mod_$name.txt]} table]} {
         fail $table
@@ -127,6 +132,7 @@ foreach {name level} $inputs {
         if {[lindex $calibrate $i] > $half} {
             set seen_high 1
         } elseif {$seen_high} {
+            set cal_end [expr {$i - 1}]
             set start [expr {$i + $startup_clocks}]
             break
         }
@@ -134,6 +140,17 @@ foreach {name level} $inputs {
     if {$start < 0} {
         fail "$name: calibration never ended"
     }
+
+    # comparator input common mode against vcm: its mean over the last clocks of calibration,
+    # and its worst and mean over conversion, where it moves from clock to clock
+    set common [dict get $table adder_cm]
+    set trials [lrange $common [expr {$cal_end - $cal_mean_clocks + 1}] $cal_end]
+    lappend cm_cal [expr {1e3 * ([tcl::mathop::+ {*}$trials] / [llength $trials] - $vcm)}]
+    set converting [lrange $common $start [expr {$start + $window_clocks - 1}]]
+    foreach value $converting {
+        lappend cm_conversion [expr {1e3 * ($value - $vcm)}]
+    }
+    lappend cm_mean [expr {1e3 * ([tcl::mathop::+ {*}$converting] / [llength $converting] - $vcm)}]
 
     set levels {}
     foreach d0 [dict get $table dec0] d1 [dict get $table dec1] d2 [dict get $table dec2] d3 [dict get $table dec3] {
@@ -164,3 +181,6 @@ foreach {name level} $inputs {
 
 cresmo::figure dc_error_pct [cresmo::worst $errors]
 cresmo::figure power_mw [cresmo::worst $powers]
+cresmo::figure adder_cm_mv [cresmo::worst $cm_conversion]
+cresmo::figure adder_cm_mean_mv [cresmo::worst $cm_mean]
+cresmo::figure adder_cm_cal_mv [cresmo::worst $cm_cal]

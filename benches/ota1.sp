@@ -30,8 +30,8 @@ xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 p
 xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 .ends
 .subckt small_on a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends
 
 * phi2: ci1 from each output to the opposite input, four dac units on the input through the top-plate gates
@@ -89,7 +89,7 @@ idn 0 obn dc 0 ac {-idm}
 vcp cmg cmf dc 0 ac {vcc}
 icp 0 cmg dc 0 ac {icc}
 * dc alone sets the common mode and the input level: the inductors are open above a few hertz
-bdc cmdc 0 v = v(vbn) + 20*((v(obp) + v(obn))/2 - v(vcm))
+bdc cmdc 0 v = min(max(v(vbn) + 20*((v(obp) + v(obn))/2 - v(vcm)), 0), {vdd})
 ldc cmdc cmg 1e9
 lfp obp inn 1e9
 lfn obn inp 1e9
@@ -98,7 +98,6 @@ lfn obn inp 1e9
 iref1 vdd ib1 20u
 iref2 vdd ib2 20u
 iref3 vdd ib3 20u
-iref4 vdd ib4 20u
 
 * integrating network, phi2 high
 xpi obpi obni inpi inni 0 vdd vdd 0 vcm ib1 vdd 0 probed
@@ -116,19 +115,32 @@ vgon gon vcm 0
 vgip ginp vcm dc 0 ac 0.5
 vgin ginn vcm dc 0 ac -0.5
 
-* open-loop gain, dc feedback through inductors
-xba ib4 vbna vbnca vbpa vbpca vdd 0 bias
-xa ainp ainn aop aon acm acm vcm vbna vbnca vbpa vbpca 0 vdd vdd 0 vdd 0 ota1
-bacm acmdc 0 v = v(vbna) + 20*((v(aop) + v(aon))/2 - v(vcm))
-lacm acmdc acm 1e9
-lap aop ainn 1e9
-lan aon ainp 1e9
-cap afp ainp 1
-can afn ainn 1
-vap afp 0 dc 0 ac 0.5
-van afn 0 dc 0 ac -0.5
-cloadp aop 0 1p
-cloadn aon 0 1p
+* open-loop gain at a differential output of 0 and +-0.4 v, dc feedback through inductors
+.subckt openloop outp outn inp inn vcm vdd target=0
+xb ib vbn vbnc vbp vbpc vdd 0 bias
+iref vdd ib 20u
+xa inp inn outp outn cm cm vcm vbn vbnc vbp vbpc 0 vdd vdd 0 vdd 0 ota1
+bcm cmdc 0 v = min(max(v(vbn) + 20*((v(outp) + v(outn))/2 - v(vcm)), 0), {vdd})
+lcm cmdc cm 1e9
+bdp dcp 0 v = v(vcm) + 5*({target} - v(outp) + v(outn))
+bdn dcn 0 v = v(vcm) - 5*({target} - v(outp) + v(outn))
+lp dcp inp 1e9
+ln dcn inn 1e9
+cp acp inp 1
+cn acn inn 1
+vp acp 0 dc 0 ac 0.5
+vn acn 0 dc 0 ac -0.5
+cloadp outp 0 1p
+cloadn outn 0 1p
+.ends
+xa0 a0p a0n a0ip a0in vcm vdd openloop target=0
+xah ahp ahn ahip ahin vcm vdd openloop target=0.4
+xal alp aln alip alin vcm vdd openloop target=-0.4
+
+* the probes' dc loops converge only from a start near the working point
+.nodeset v(obpi)=0.9 v(obni)=0.9 v(inpi)=0.9 v(inni)=0.9 v(xpi.cmg)=0.75 v(xpi.cmf)=0.75
+.nodeset v(obph)=0.9 v(obnh)=0.9 v(inph)=0.9 v(innh)=0.9 v(xph.cmg)=0.75 v(xph.cmf)=0.75
+.nodeset v(a0p)=0.9 v(a0n)=0.9 v(ahp)=1.1 v(ahn)=0.7 v(alp)=0.7 v(aln)=1.1
 
 .option rshunt=1e12
 
@@ -138,7 +150,7 @@ save v(xpi.xota.tail) v(obpi) v(obni) v(xpi.oap) v(xpi.oan) v(xpi.cmf) v(xpi.cmg
 + i(v.xpi.vdp) i(v.xpi.vdn) i(v.xpi.vcp)
 + v(obph) v(obnh) v(xph.oap) v(xph.oan) v(xph.cmf) v(xph.cmg)
 + i(v.xph.vdp) i(v.xph.vdn) i(v.xph.vcp)
-+ i(vgop) i(vgon) v(aop) v(aon) v(ainp) v(ainn)
++ i(vgop) i(vgon) a0p a0n a0ip a0in ahp ahn ahip ahin alp aln alip alin
 + @m.xpi.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]
 
 op
@@ -147,9 +159,15 @@ echo tail_vds_margin_mv = $&tail_margin
 
 * open-loop gain and transconductance
 ac lin 1 10 10
-let gain = (v(aop) - v(aon))/(v(ainp) - v(ainn))
-let gain_db = db(gain)
+let gain_db = db((v(a0p) - v(a0n))/(v(a0ip) - v(a0in)))
+let gain_high_db = db((v(ahp) - v(ahn))/(v(ahip) - v(ahin)))
+let gain_low_db = db((v(alp) - v(aln))/(v(alip) - v(alin)))
+let gain_swing_db = gain_high_db
+if gain_low_db < gain_swing_db
+  let gain_swing_db = gain_low_db
+end
 echo gain_db = $&gain_db
+echo gain_swing_db = $&gain_swing_db
 let gm_ms = 1000*mag(i(vgop) - i(vgon))
 echo gm_ms = $&gm_ms
 

@@ -6,14 +6,20 @@ vdd vdd 0 {vdd}
 vcm_src vcm_ideal 0 0.9
 rcm vcm_ideal vcm 20
 
-* transmission gates held on or off, as the phase leaves them
-.subckt gate_on a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* integrator2 switches held on or off, as the phase leaves them
+.subckt switch_on a b vdd vss
+xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends
-.subckt gate_off a b vdd vss
-xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt switch_off a b vdd vss
+xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends
+
+* adder sampling gate of x2, as drawn in the adder
+.subckt gate_on a b vdd vss
+xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends
 
 * phi2: ci2 from each output to the opposite input, cs2 on the input through the top-plate gate
@@ -22,14 +28,14 @@ xci1p inn outp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci2p inn outp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci1n inp outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci2n inp outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-xtp inn topp vdd vss gate_on
-xtn inp topn vdd vss gate_on
+xtp inn topp vdd vss switch_on
+xtn inp topn vdd vss switch_on
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xcsn topn botn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-xbp botp vcm vdd vss gate_on
-xbn botn vcm vdd vss gate_on
-xoffp topp vcm vdd vss gate_off
-xoffn topn vcm vdd vss gate_off
+xbp botp vcm vdd vss switch_on
+xbn botn vcm vdd vss switch_on
+xoffp topp vcm vdd vss switch_off
+xoffn topn vcm vdd vss switch_off
 cwp topp 0 5f
 cwn topn 0 5f
 cwop outp 0 40f
@@ -42,10 +48,10 @@ xci1p inn outp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci2p inn outp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci1n inp outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci2n inp outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-xtp inn topp vdd vss gate_off
-xtn inp topn vdd vss gate_off
-xtvp topp vcm vdd vss gate_on
-xtvn topn vcm vdd vss gate_on
+xtp inn topp vdd vss switch_off
+xtn inp topn vdd vss switch_off
+xtvp topp vcm vdd vss switch_on
+xtvn topn vcm vdd vss switch_on
 xsap outp sap vdd vss gate_on
 xsan outn san vdd vss gate_on
 xcap qp sap sky130_fd_pr__cap_mim_m3_1 W=16.7 L=16.7 MF=1 m=1
@@ -71,7 +77,7 @@ idn 0 obn dc 0 ac {-idm}
 vcp cmg cmf dc 0 ac {vcc}
 icp 0 cmg dc 0 ac {icc}
 * dc alone sets the common mode and the input level: the inductors are open above a few hertz
-bdc cmdc 0 v = v(vbn) + 20*((v(obp) + v(obn))/2 - v(vcm))
+bdc cmdc 0 v = min(max(v(vbn) + 20*((v(obp) + v(obn))/2 - v(vcm)), 0), {vdd})
 ldc cmdc cmg 1e9
 lfp obp inn 1e9
 lfn obn inp 1e9
@@ -111,6 +117,11 @@ vap afp 0 dc 0 ac 0.5
 van afn 0 dc 0 ac -0.5
 cloadp aop 0 0.5p
 cloadn aon 0 0.5p
+
+* the probes' dc loops converge only from a start near the working point
+.nodeset v(obpi)=0.9 v(obni)=0.9 v(inpi)=0.9 v(inni)=0.9 v(xpi.cmg)=0.75 v(xpi.cmf)=0.75
+.nodeset v(obph)=0.9 v(obnh)=0.9 v(inph)=0.9 v(innh)=0.9 v(xph.cmg)=0.75 v(xph.cmf)=0.75
+.nodeset v(aop)=0.9 v(aon)=0.9 v(acm)=0.75
 
 .option rshunt=1e12
 

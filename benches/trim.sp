@@ -35,6 +35,12 @@ binn srcn 0 v=v(cm)-(v(level)+v(stair))/2
 rinp srcp inp 200
 rinn srcn inn 200
 
+* the adder's nine 150 fF units on each input, as in the decision bench. On the extracted
+* comparator they also halve the run, because the 200 ohm sources alone form sub-picosecond
+* poles with the coupling capacitors
+cinp inp vss 1.35p
+cinn inn vss 1.35p
+
 * ladder inputs at common mode, calibration off
 rrefp cm refp 200
 rrefn cm refn 200

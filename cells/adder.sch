@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 0 1310 0 0 {name=l18 lab=b2p}
 T {ca2: 4 units for 1/(k1 k2)} 40 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=MNsup L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 0 {name=l19 lab=inp}
-C {devices/lab_pin.sym} -20 1440 0 1 {name=l20 lab=p1}
+C {devices/lab_pin.sym} -20 1440 0 1 {name=l20 lab=samp}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l21 lab=bup}
 C {devices/lab_pin.sym} 20 1440 0 0 {name=l22 lab=vss}
 T {input switch: 3 kohm into 150 ff} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MPsup L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l23 lab=inp}
-C {devices/lab_pin.sym} -20 1600 0 1 {name=l24 lab=p1b}
+C {devices/lab_pin.sym} -20 1600 0 1 {name=l24 lab=sampb}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l25 lab=bup}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l26 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MNs1p L=0.15 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 20 2210 0 0 {name=l41 lab=b2p}
 C {devices/lab_pin.sym} 20 2240 0 0 {name=l42 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MNrup L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l43 lab=vcm}
-C {devices/lab_pin.sym} -20 2400 0 1 {name=l44 lab=p2d}
+C {devices/lab_pin.sym} -20 2400 0 1 {name=l44 lab=ur}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l45 lab=bup}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l46 lab=vss}
 T {reset: 3 kohm into 150 ff at vcm} 60 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MPrup L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l47 lab=vcm}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l48 lab=p2db}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l48 lab=urb}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l49 lab=bup}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 160 0 0 {name=MNr1p L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -171,13 +171,13 @@ C {devices/lab_pin.sym} 500 2430 0 0 {name=l92 lab=b2n}
 T {ca2: 4 units for 1/(k1 k2)} 540 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MNsun L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l93 lab=inn}
-C {devices/lab_pin.sym} 980 0 0 1 {name=l94 lab=p1}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l94 lab=samp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l95 lab=bun}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l96 lab=vss}
 T {input switch: 3 kohm into 150 ff} 1060 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 160 0 0 {name=MPsun L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 190 0 0 {name=l97 lab=inn}
-C {devices/lab_pin.sym} 980 160 0 1 {name=l98 lab=p1b}
+C {devices/lab_pin.sym} 980 160 0 1 {name=l98 lab=sampb}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l99 lab=bun}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l100 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 320 0 0 {name=MNs1n L=0.15 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -204,13 +204,13 @@ C {devices/lab_pin.sym} 1020 770 0 0 {name=l115 lab=b2n}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l116 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 960 0 0 {name=MNrun L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l117 lab=vcm}
-C {devices/lab_pin.sym} 980 960 0 1 {name=l118 lab=p2d}
+C {devices/lab_pin.sym} 980 960 0 1 {name=l118 lab=ur}
 C {devices/lab_pin.sym} 1020 990 0 0 {name=l119 lab=bun}
 C {devices/lab_pin.sym} 1020 960 0 0 {name=l120 lab=vss}
 T {reset: 3 kohm into 150 ff at vcm} 1060 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1120 0 0 {name=MPrun L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1150 0 0 {name=l121 lab=vcm}
-C {devices/lab_pin.sym} 980 1120 0 1 {name=l122 lab=p2db}
+C {devices/lab_pin.sym} 980 1120 0 1 {name=l122 lab=urb}
 C {devices/lab_pin.sym} 1020 1090 0 0 {name=l123 lab=bun}
 C {devices/lab_pin.sym} 1020 1120 0 0 {name=l124 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1280 0 0 {name=MNr1n L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -251,22 +251,12 @@ C {devices/lab_pin.sym} 1020 2210 0 0 {name=l149 lab=rstn}
 C {devices/lab_pin.sym} 980 2240 0 1 {name=l150 lab=p2d}
 C {devices/lab_pin.sym} 1020 2270 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 1020 2240 0 0 {name=l152 lab=vss}
-T {reset while p2d or cal} 1060 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2400 0 0 {name=MNBrst L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2370 0 0 {name=l153 lab=rstn}
-C {devices/lab_pin.sym} 980 2400 0 1 {name=l154 lab=cal}
-C {devices/lab_pin.sym} 1020 2430 0 0 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 1020 2400 0 0 {name=l156 lab=vss}
+T {top reset on p2d alone, as in conversion} 1060 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MPArst L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l157 lab=rstn}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l158 lab=p2d}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l159 lab=xrst}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 160 0 0 {name=MPBrst L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 190 0 0 {name=l161 lab=xrst}
-C {devices/lab_pin.sym} 1480 160 0 1 {name=l162 lab=cal}
-C {devices/lab_pin.sym} 1520 130 0 0 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 1520 160 0 0 {name=l164 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 320 0 0 {name=MNrst L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l165 lab=rst}
 C {devices/lab_pin.sym} 1480 320 0 1 {name=l166 lab=rstn}
@@ -329,3 +319,93 @@ C {devices/capa.sym} 1500 2400 0 0 {name=Cwrstb m=1 value=5f footprint=1206 devi
 C {devices/lab_pin.sym} 1500 2370 0 0 {name=l199 lab=rstb}
 C {devices/lab_pin.sym} 1500 2430 0 0 {name=l200 lab=vss}
 T {wire estimate} 1540 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MNAsmp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l_MNAsmp_d lab=samp}
+C {devices/lab_pin.sym} 1980 0 0 1 {name=l_MNAsmp_g lab=p1b}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l_MNAsmp_s lab=vss}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l_MNAsmp_b lab=vss}
+T {input switch on p1 unless cal: the input stays off the adder while the comparators trim} 2060 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 160 0 0 {name=MNBsmp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 130 0 0 {name=l_MNBsmp_d lab=samp}
+C {devices/lab_pin.sym} 1980 160 0 1 {name=l_MNBsmp_g lab=cal}
+C {devices/lab_pin.sym} 2020 190 0 0 {name=l_MNBsmp_s lab=vss}
+C {devices/lab_pin.sym} 2020 160 0 0 {name=l_MNBsmp_b lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 320 0 0 {name=MPAsmp L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=l_MPAsmp_d lab=samp}
+C {devices/lab_pin.sym} 1980 320 0 1 {name=l_MPAsmp_g lab=p1b}
+C {devices/lab_pin.sym} 2020 290 0 0 {name=l_MPAsmp_s lab=xsmp}
+C {devices/lab_pin.sym} 2020 320 0 0 {name=l_MPAsmp_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 480 0 0 {name=MPBsmp L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 510 0 0 {name=l_MPBsmp_d lab=xsmp}
+C {devices/lab_pin.sym} 1980 480 0 1 {name=l_MPBsmp_g lab=cal}
+C {devices/lab_pin.sym} 2020 450 0 0 {name=l_MPBsmp_s lab=vdd}
+C {devices/lab_pin.sym} 2020 480 0 0 {name=l_MPBsmp_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 640 0 0 {name=MNsmpb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 610 0 0 {name=l_MNsmpb_d lab=sampb}
+C {devices/lab_pin.sym} 1980 640 0 1 {name=l_MNsmpb_g lab=samp}
+C {devices/lab_pin.sym} 2020 670 0 0 {name=l_MNsmpb_s lab=vss}
+C {devices/lab_pin.sym} 2020 640 0 0 {name=l_MNsmpb_b lab=vss}
+T {drives 8 um of pfet gate} 2060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MPsmpb L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l_MPsmpb_d lab=sampb}
+C {devices/lab_pin.sym} 1980 800 0 1 {name=l_MPsmpb_g lab=samp}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l_MPsmpb_s lab=vdd}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l_MPsmpb_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 960 0 0 {name=MNAur L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l_MNAur_d lab=urn}
+C {devices/lab_pin.sym} 1980 960 0 1 {name=l_MNAur_g lab=p2d}
+C {devices/lab_pin.sym} 2020 990 0 0 {name=l_MNAur_s lab=vss}
+C {devices/lab_pin.sym} 2020 960 0 0 {name=l_MNAur_b lab=vss}
+T {input plate reset on p2d or cal} 2060 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1120 0 0 {name=MNBur L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1090 0 0 {name=l_MNBur_d lab=urn}
+C {devices/lab_pin.sym} 1980 1120 0 1 {name=l_MNBur_g lab=cal}
+C {devices/lab_pin.sym} 2020 1150 0 0 {name=l_MNBur_s lab=vss}
+C {devices/lab_pin.sym} 2020 1120 0 0 {name=l_MNBur_b lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1280 0 0 {name=MPAur L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1310 0 0 {name=l_MPAur_d lab=urn}
+C {devices/lab_pin.sym} 1980 1280 0 1 {name=l_MPAur_g lab=p2d}
+C {devices/lab_pin.sym} 2020 1250 0 0 {name=l_MPAur_s lab=xur}
+C {devices/lab_pin.sym} 2020 1280 0 0 {name=l_MPAur_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1440 0 0 {name=MPBur L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l_MPBur_d lab=xur}
+C {devices/lab_pin.sym} 1980 1440 0 1 {name=l_MPBur_g lab=cal}
+C {devices/lab_pin.sym} 2020 1410 0 0 {name=l_MPBur_s lab=vdd}
+C {devices/lab_pin.sym} 2020 1440 0 0 {name=l_MPBur_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MNur L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l_MNur_d lab=ur}
+C {devices/lab_pin.sym} 1980 1600 0 1 {name=l_MNur_g lab=urn}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l_MNur_s lab=vss}
+C {devices/lab_pin.sym} 2020 1600 0 0 {name=l_MNur_b lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MPur L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1790 0 0 {name=l_MPur_d lab=ur}
+C {devices/lab_pin.sym} 1980 1760 0 1 {name=l_MPur_g lab=urn}
+C {devices/lab_pin.sym} 2020 1730 0 0 {name=l_MPur_s lab=vdd}
+C {devices/lab_pin.sym} 2020 1760 0 0 {name=l_MPur_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1920 0 0 {name=MNurb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1890 0 0 {name=l_MNurb_d lab=urb}
+C {devices/lab_pin.sym} 1980 1920 0 1 {name=l_MNurb_g lab=ur}
+C {devices/lab_pin.sym} 2020 1950 0 0 {name=l_MNurb_s lab=vss}
+C {devices/lab_pin.sym} 2020 1920 0 0 {name=l_MNurb_b lab=vss}
+T {drives 8 um of pfet gate} 2060 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2080 0 0 {name=MPurb L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2110 0 0 {name=l_MPurb_d lab=urb}
+C {devices/lab_pin.sym} 1980 2080 0 1 {name=l_MPurb_g lab=ur}
+C {devices/lab_pin.sym} 2020 2050 0 0 {name=l_MPurb_s lab=vdd}
+C {devices/lab_pin.sym} 2020 2080 0 0 {name=l_MPurb_b lab=vdd}
+C {devices/capa.sym} 2500 0 0 0 {name=Cwsamp m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 -30 0 0 {name=l_Cwsamp_a lab=samp}
+C {devices/lab_pin.sym} 2500 30 0 0 {name=l_Cwsamp_b lab=vss}
+T {wire estimate} 2540 -20 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 160 0 0 {name=Cwsampb m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 130 0 0 {name=l_Cwsampb_a lab=sampb}
+C {devices/lab_pin.sym} 2500 190 0 0 {name=l_Cwsampb_b lab=vss}
+T {wire estimate} 2540 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 320 0 0 {name=Cwur m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 290 0 0 {name=l_Cwur_a lab=ur}
+C {devices/lab_pin.sym} 2500 350 0 0 {name=l_Cwur_b lab=vss}
+T {wire estimate} 2540 300 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 480 0 0 {name=Cwurb m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 450 0 0 {name=l_Cwurb_a lab=urb}
+C {devices/lab_pin.sym} 2500 510 0 0 {name=l_Cwurb_b lab=vss}
+T {wire estimate} 2540 460 0 0 0.2 0.2 {}

@@ -40,46 +40,46 @@ C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=calr}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=calb}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=refp}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=calb}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l19 lab=rp}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
-T {ladder gate: drives a gate only, settles in ns} 1480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M6 L=0.35 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ladder gate: 4/8 um, 1.2 ns with the hold cap at ss_cold} 1480 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M6 L=0.35 W=8 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l21 lab=rp}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=calr}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l23 lab=refp}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 0 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 0 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -30 0 0 {name=l25 lab=vcm}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l26 lab=calr}
 C {devices/lab_pin.sym} 2180 30 0 0 {name=l27 lab=rp}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l28 lab=vss}
-T {vcm gate while cal is high} 2200 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=M8 L=0.35 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vcm gate while cal is high: as the ladder gate} 2200 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=M8 L=0.35 W=8 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2540 30 0 0 {name=l29 lab=rp}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l30 lab=calb}
 C {devices/lab_pin.sym} 2540 -30 0 0 {name=l31 lab=vcm}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l33 lab=refn}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 lab=calb}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l35 lab=rn}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l36 lab=vss}
-T {ladder gate: drives a gate only, settles in ns} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 220 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ladder gate: 4/8 um, 1.2 ns with the hold cap at ss_cold} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 220 0 0 {name=M10 L=0.35 W=8 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l37 lab=rn}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l38 lab=calr}
 C {devices/lab_pin.sym} 380 190 0 0 {name=l39 lab=refn}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 220 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l41 lab=vcm}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l42 lab=calr}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l43 lab=rn}
 C {devices/lab_pin.sym} 740 220 0 0 {name=l44 lab=vss}
-T {vcm gate while cal is high} 760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vcm gate while cal is high: as the ladder gate} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=M12 L=0.35 W=8 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 250 0 0 {name=l45 lab=rn}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l46 lab=calb}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l47 lab=vcm}
@@ -145,12 +145,13 @@ C {devices/lab_pin.sym} 2180 470 0 0 {name=l89 lab=outb}
 C {devices/lab_pin.sym} 2140 440 0 0 {name=l90 lab=lat}
 C {devices/lab_pin.sym} 2180 410 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 2180 440 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 440 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8 spiceprefix=X}
+T {fa and fb precharge: 3 um, the nodes carry about 100 fF once drawn} 2560 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 440 0 0 {name=M24 L=0.15 W=3 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 470 0 0 {name=l93 lab=fa}
 C {devices/lab_pin.sym} 2500 440 0 0 {name=l94 lab=lat}
 C {devices/lab_pin.sym} 2540 410 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 2540 440 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M25 L=0.15 W=3 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l97 lab=fb}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l98 lab=lat}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l99 lab=vdd}
@@ -260,93 +261,95 @@ C {devices/lab_pin.sym} 1460 1130 0 0 {name=l177 lab=t0r}
 C {devices/lab_pin.sym} 1420 1100 0 0 {name=l178 lab=t0b}
 C {devices/lab_pin.sym} 1460 1070 0 0 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 1460 1100 0 0 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=16 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=16 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1070 0 0 {name=l181 lab=t4b}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l182 lab=fa}
 C {devices/lab_pin.sym} 1820 1130 0 0 {name=l183 lab=t4b}
 C {devices/lab_pin.sym} 1820 1100 0 0 {name=l184 lab=vss}
 T {trim msb: 16 copies of the unit, one model bin} 1840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1100 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=16 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1100 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=16 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1070 0 0 {name=l185 lab=t4r}
 C {devices/lab_pin.sym} 2140 1100 0 0 {name=l186 lab=fb}
 C {devices/lab_pin.sym} 2180 1130 0 0 {name=l187 lab=t4r}
 C {devices/lab_pin.sym} 2180 1100 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 1100 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=8 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1100 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=8 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l189 lab=t3b}
 C {devices/lab_pin.sym} 2500 1100 0 0 {name=l190 lab=fa}
 C {devices/lab_pin.sym} 2540 1130 0 0 {name=l191 lab=t3b}
 C {devices/lab_pin.sym} 2540 1100 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=8 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=8 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l193 lab=t3r}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l194 lab=fb}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l195 lab=t3r}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=4 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1320 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=4 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1290 0 0 {name=l197 lab=t2b}
 C {devices/lab_pin.sym} 340 1320 0 0 {name=l198 lab=fa}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l199 lab=t2b}
 C {devices/lab_pin.sym} 380 1320 0 0 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1320 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=4 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1320 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=4 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1290 0 0 {name=l201 lab=t2r}
 C {devices/lab_pin.sym} 700 1320 0 0 {name=l202 lab=fb}
 C {devices/lab_pin.sym} 740 1350 0 0 {name=l203 lab=t2r}
 C {devices/lab_pin.sym} 740 1320 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=2 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=2 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1290 0 0 {name=l205 lab=t1b}
 C {devices/lab_pin.sym} 1060 1320 0 0 {name=l206 lab=fa}
 C {devices/lab_pin.sym} 1100 1350 0 0 {name=l207 lab=t1b}
 C {devices/lab_pin.sym} 1100 1320 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1320 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=2 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1320 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=2 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1290 0 0 {name=l209 lab=t1r}
 C {devices/lab_pin.sym} 1420 1320 0 0 {name=l210 lab=fb}
 C {devices/lab_pin.sym} 1460 1350 0 0 {name=l211 lab=t1r}
 C {devices/lab_pin.sym} 1460 1320 0 0 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1290 0 0 {name=l213 lab=t0b}
 C {devices/lab_pin.sym} 1780 1320 0 0 {name=l214 lab=fa}
 C {devices/lab_pin.sym} 1820 1350 0 0 {name=l215 lab=t0b}
 C {devices/lab_pin.sym} 1820 1320 0 0 {name=l216 lab=vss}
-T {trim lsb: unit 0.42/0.15, one step is two units} 1840 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1320 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+T {trim lsb: unit 0.84/0.15, one step is two units} 1840 1360 0 0 0.2 0.2 {}
+T {unit twice the old 0.42 gate: 45 fF of extracted wiring on fa and fb had cut the step to 1.1 mV at ss_cold} 1840 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1320 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1290 0 0 {name=l217 lab=t0r}
 C {devices/lab_pin.sym} 2140 1320 0 0 {name=l218 lab=fb}
 C {devices/lab_pin.sym} 2180 1350 0 0 {name=l219 lab=t0r}
 C {devices/lab_pin.sym} 2180 1320 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 1320 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1320 0 0 {name=M56 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1290 0 0 {name=l221 lab=vss}
 C {devices/lab_pin.sym} 2500 1320 0 0 {name=l222 lab=fb}
 C {devices/lab_pin.sym} 2540 1350 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 2540 1320 0 0 {name=l224 lab=vss}
-T {fixed unit: centres code 10000} 2560 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+T {fixed unit: centres code 10000, sized as the unit} 2560 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M57 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1510 0 0 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l226 lab=fa}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l227 lab=vdd}
 C {devices/lab_pin.sym} 20 1540 0 0 {name=l228 lab=vss}
 T {dummy: matches the fixed unit} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1510 0 0 {name=l229 lab=calb}
 C {devices/lab_pin.sym} 340 1540 0 0 {name=l230 lab=fb}
 C {devices/lab_pin.sym} 380 1570 0 0 {name=l231 lab=calb}
 C {devices/lab_pin.sym} 380 1540 0 0 {name=l232 lab=vss}
 T {half step toward 1 while cal is high} 400 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1510 0 0 {name=l233 lab=vdd}
 C {devices/lab_pin.sym} 700 1540 0 0 {name=l234 lab=fa}
 C {devices/lab_pin.sym} 740 1570 0 0 {name=l235 lab=vdd}
 C {devices/lab_pin.sym} 740 1540 0 0 {name=l236 lab=vss}
 T {dummy: matches the half step} 760 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=M60 L=0.5 W=8 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1510 0 0 {name=l237 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1540 0 0 {name=M78 L=0.5 W=20 nf=2 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1570 0 0 {name=l237 lab=vdd}
 C {devices/lab_pin.sym} 1060 1540 0 0 {name=l238 lab=fa}
-C {devices/lab_pin.sym} 1100 1570 0 0 {name=l239 lab=vss}
-C {devices/lab_pin.sym} 1100 1540 0 0 {name=l240 lab=vss}
-T {fixed load: sets the trim step} 1120 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1540 0 0 {name=M61 L=0.5 W=8 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1510 0 0 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 1100 1510 0 0 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 1100 1540 0 0 {name=l240 lab=vdd}
+T {step flattener: lvt, on only when fa falls past |vtp|, which the fast corners reach} 1120 1580 0 0 0.2 0.2 {}
+T {20/0.5: extracted steps 1.98 mV at ss_cold and 2.92 mV at ff_hot, ratio 1.47} 1120 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1540 0 0 {name=M79 L=0.5 W=20 nf=2 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1570 0 0 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 1420 1540 0 0 {name=l242 lab=fb}
-C {devices/lab_pin.sym} 1460 1570 0 0 {name=l243 lab=vss}
-C {devices/lab_pin.sym} 1460 1540 0 0 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 1460 1510 0 0 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 1460 1540 0 0 {name=l244 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M62 L=0.15 W=0.42 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1510 0 0 {name=l245 lab=ia}
 C {devices/lab_pin.sym} 1780 1540 0 0 {name=l246 lab=outa}
@@ -431,66 +434,6 @@ C {devices/lab_pin.sym} 1460 2010 0 0 {name=l305 lab=dummy}
 C {devices/lab_pin.sym} 1420 1980 0 0 {name=l306 lab=sq}
 C {devices/lab_pin.sym} 1460 1950 0 0 {name=l307 lab=vdd}
 C {devices/lab_pin.sym} 1460 1980 0 0 {name=l308 lab=vdd}
-C {devices/capa.sym} 1800 1980 0 0 {name=C1 m=1 value=10f}
-C {devices/lab_pin.sym} 1800 1950 0 0 {name=l309 lab=inp}
-C {devices/lab_pin.sym} 1800 2010 0 0 {name=l310 lab=vss}
-T {wire estimate} 1840 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2160 1980 0 0 {name=C2 m=1 value=10f}
-C {devices/lab_pin.sym} 2160 1950 0 0 {name=l311 lab=inn}
-C {devices/lab_pin.sym} 2160 2010 0 0 {name=l312 lab=vss}
-T {wire estimate} 2200 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2520 1980 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 2520 1950 0 0 {name=l313 lab=rp}
-C {devices/lab_pin.sym} 2520 2010 0 0 {name=l314 lab=vss}
-T {wire estimate} 2560 2020 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2200 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 0 2170 0 0 {name=l315 lab=rn}
-C {devices/lab_pin.sym} 0 2230 0 0 {name=l316 lab=vss}
-T {wire estimate} 40 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 2200 0 0 {name=C5 m=1 value=2f}
-C {devices/lab_pin.sym} 360 2170 0 0 {name=l317 lab=fa}
-C {devices/lab_pin.sym} 360 2230 0 0 {name=l318 lab=vss}
-T {wire estimate} 400 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 2200 0 0 {name=C6 m=1 value=2f}
-C {devices/lab_pin.sym} 720 2170 0 0 {name=l319 lab=fb}
-C {devices/lab_pin.sym} 720 2230 0 0 {name=l320 lab=vss}
-T {wire estimate} 760 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 2200 0 0 {name=C7 m=1 value=2f}
-C {devices/lab_pin.sym} 1080 2170 0 0 {name=l321 lab=outa}
-C {devices/lab_pin.sym} 1080 2230 0 0 {name=l322 lab=vss}
-T {wire estimate} 1120 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 2200 0 0 {name=C8 m=1 value=2f}
-C {devices/lab_pin.sym} 1440 2170 0 0 {name=l323 lab=outb}
-C {devices/lab_pin.sym} 1440 2230 0 0 {name=l324 lab=vss}
-T {wire estimate} 1480 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 2200 0 0 {name=C9 m=1 value=2f}
-C {devices/lab_pin.sym} 1800 2170 0 0 {name=l325 lab=tail}
-C {devices/lab_pin.sym} 1800 2230 0 0 {name=l326 lab=vss}
-T {wire estimate} 1840 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2160 2200 0 0 {name=C10 m=1 value=5f}
-C {devices/lab_pin.sym} 2160 2170 0 0 {name=l327 lab=lat}
-C {devices/lab_pin.sym} 2160 2230 0 0 {name=l328 lab=vss}
-T {wire estimate} 2200 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2520 2200 0 0 {name=C11 m=1 value=1f}
-C {devices/lab_pin.sym} 2520 2170 0 0 {name=l329 lab=ia}
-C {devices/lab_pin.sym} 2520 2230 0 0 {name=l330 lab=vss}
-T {wire estimate} 2560 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2420 0 0 {name=C12 m=1 value=1f}
-C {devices/lab_pin.sym} 0 2390 0 0 {name=l331 lab=ib}
-C {devices/lab_pin.sym} 0 2450 0 0 {name=l332 lab=vss}
-T {wire estimate} 40 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 2420 0 0 {name=C13 m=1 value=1f}
-C {devices/lab_pin.sym} 360 2390 0 0 {name=l333 lab=sq}
-C {devices/lab_pin.sym} 360 2450 0 0 {name=l334 lab=vss}
-T {wire estimate} 400 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 2420 0 0 {name=C14 m=1 value=1f}
-C {devices/lab_pin.sym} 720 2390 0 0 {name=l335 lab=sqb}
-C {devices/lab_pin.sym} 720 2450 0 0 {name=l336 lab=vss}
-T {wire estimate} 760 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 2420 0 0 {name=C15 m=1 value=5f}
-C {devices/lab_pin.sym} 1080 2390 0 0 {name=l337 lab=d}
-C {devices/lab_pin.sym} 1080 2450 0 0 {name=l338 lab=vss}
-T {wire estimate} 1120 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2420 0 0 {name=C16 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 2390 0 0 {name=l339 lab=rp}
 C {devices/lab_pin.sym} 1440 2450 0 0 {name=l340 lab=vss}

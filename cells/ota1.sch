@@ -21,41 +21,41 @@ C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=p2}
 C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=p2b}
 C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.5 W=100 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=0.4 W=125 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=foldn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {lvt pair: gm 5.5 ms at ss_hot, w.l 50 um2 for flicker} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.5 W=100 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair: 125/0.4 keeps w.l at 50 um2 for flicker, gm 7.9 ms at ss_hot} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.4 W=125 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l5 lab=foldp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=80 nf=16 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=96 nf=16 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l12 lab=vss}
-T {tail 1.2 ma: 3 x 80/0.5 at the bias diode density} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=80 nf=16 mult=4 model=pfet_01v8 spiceprefix=X}
+T {tail 1.4 ma: 3 x 96/0.5, a fifth above the bias diode density for gm and slew} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=80 nf=16 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l13 lab=foldn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l16 lab=vdd}
-T {source 1.05 ma: 4 x 80/0.5, vdsat near 0.25 v} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=80 nf=16 mult=4 model=pfet_01v8 spiceprefix=X}
+T {source 1.17 ma: 5 x 80/0.5 at the bias diode density, vdsat 0.22 v at ss_hot} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=80 nf=16 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l17 lab=foldp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.35 W=80 nf=16 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.2 W=46 nf=8 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l23 lab=foldn}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l24 lab=vdd}
-T {p cascode 0.5 ma: 2 x 80/0.35 for headroom at 1.62 v} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.35 W=80 nf=16 mult=2 model=pfet_01v8 spiceprefix=X}
+T {p cascode 0.53 ma: 4 x 46/0.2, a third of the old gate area lifts the fold-node pole, 10 mv left at 1.1 v out, ss_hot} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.2 W=46 nf=8 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l27 lab=foldp}
@@ -65,30 +65,30 @@ C {devices/lab_pin.sym} 2820 270 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l31 lab=sinkn}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l32 lab=vss}
-T {n cascode 0.5 ma: 40/0.5} 2840 340 0 0 0.2 0.2 {}
+T {n cascode 0.53 ma: 40/0.5} 2840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=66 nf=11 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l37 lab=sinkn}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=vbn}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=cmgate}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 lab=vss}
-T {fixed sink 0.31 ma: 55 % of the sink} 440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=66 nf=11 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.29 ma, on cmgate too: the whole sink in the loop halves the offset of the output common mode} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l41 lab=sinkp}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=vbn}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=cmgate}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=cmgate}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=vss}
-T {cmfb sink 0.26 ma: 120 um of sink at vbn balances the sources} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=54 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.24 ma: 110 um of sink at vbn balances the sources less the wider tail} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l50 lab=cmgate}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l51 lab=vss}

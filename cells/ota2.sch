@@ -38,24 +38,24 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l12 lab=vss}
 T {tail 0.3 ma: 60/0.5, 5 ua/um like the bias diode} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=90 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=110 nf=22 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l13 lab=foldn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l16 lab=vdd}
-T {source 0.3 ma: 90/0.5, vdsat near 0.25 v} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=90 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+T {source 0.32 ma: 110/0.5 at the ota1 density} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=110 nf=22 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l17 lab=foldp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.35 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.35 W=108 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l23 lab=foldn}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l24 lab=vdd}
-T {p cascode 0.17 ma: 54/0.35 at the ota1 density} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.35 W=54 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+T {p cascode 0.18 ma: 108/0.35 at the ota1 density} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.35 W=108 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l27 lab=foldp}
@@ -65,30 +65,30 @@ C {devices/lab_pin.sym} 2820 270 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l31 lab=sinkn}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l32 lab=vss}
-T {n cascode 0.15 ma: 14/0.5} 2840 340 0 0 0.2 0.2 {}
+T {n cascode 0.18 ma: 14/0.5} 2840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=14 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l37 lab=sinkn}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=vbn}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=cmgate}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 lab=vss}
-T {fixed sink 0.09 ma: 60 % of the sink} 440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.10 ma, on cmgate like ota1} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l41 lab=sinkp}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=vbn}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=cmgate}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=cmgate}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=vss}
-T {cmfb sink 0.06 ma: 40 % of the sink} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.08 ma: 39 um of sink at vbn takes the sources less half the tail} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l50 lab=cmgate}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l51 lab=vss}

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by three reviewers who had only the specification, the plan and the
 locked limits. Each finding below was shown with a failing case, and the plan was fixed before any block was
-drawn. A second reading of the plan added R1 to R3. The last column names the bench or run that now covers
-the finding, or says plainly that nothing covers it yet.
+drawn. A second reading of the plan added R1 to R3, and a reading of the netlists of the first landed design,
+with probes at the four corners on the schematic, added R4 to R11. The last column names the bench or run
+that now covers the finding, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +22,7 @@ the finding, or says plainly that nothing covers it yet.
      - serious
      - Each comparator has a half-step element, switched by ``cal``, that biases the search toward keeping a
        bit by half a step. It is removed when ``cal`` falls, so the residual is within half a step.
-     - ``cal`` bench, row ``residual_offset`` over ten samples at every corner. Its runs are cut at 4 minutes
-       in CI and give no figure yet (``signoff/pending``); single samples run outside sign-off are in
-       ``doc/notes/quant.md``.
+     - ``cal`` bench, row ``residual_offset`` over ten samples at every corner, on the extracted comparator.
    * - DR2
      - Standard transmission gates pass nothing between 0.91 and 1.20 V at ss_cold and 1.62 V, so an input
        of +0.5 FS samples 0.145 V low. A step taken at VCM would not show it.
@@ -38,8 +37,7 @@ the finding, or says plainly that nothing covers it yet.
      - Each DC input is its own ``mod`` run, started in parallel. The residual offset comes from a short sweep
        after calibration. The fault aims at the short ``int1_settling`` row.
      - ``.ci/run`` prints the time of the whole check and of each bench; the README's verification table is
-       made from that run. The residual offset runs do not fit yet (see the README), and stand in
-       ``signoff/pending``.
+       made from that run.
    * - DR4
      - At 60 degrees of margin the step rings, and 0.2 % takes about 8 time constants, over 10 ns at
        gm = 4.5 mS.
@@ -51,7 +49,7 @@ the finding, or says plainly that nothing covers it yet.
        comparator beyond the trim range.
      - serious
      - Every input device of both pairs has W.L of at least 3 um\ :sup:`2`.
-     - ``cal`` prints each comparator's offset before trim; the 200-seed sweep is not built yet.
+     - ``make cal`` prints each comparator's offset before trim; the 200-seed sweep is not built yet.
    * - DR6
      - The offset-binary code spans -16 to +15 steps, so a 1.6 mV step reaches only +24 mV.
      - minor
@@ -99,4 +97,86 @@ the finding, or says plainly that nothing covers it yet.
        on schematics, where layout wiring is missing from the latch nodes.
      - serious
      - A configuration of kind analog for the drawn quantizer, with ``cal`` on its extracted netlist.
-     - Not built yet: the quantizer has no layout. It stands in ``signoff/pending``.
+     - ``signoff/quantizer.toml`` (DRC, LVS, decision time and tap ratio of the drawn cells); ``cal``,
+       ``trim`` and ``mod`` simulate the extracted comparator and ladder.
+   * - R4
+     - At +-0.2 V per side the p cascode of ``ota1`` had -10 to -59 mV of saturation margin at ss_hot, its
+       open-loop gain fell from 439 to 85, and the first integrator's step landed 2 to 3 % short, which
+       ``int1_settling`` could not see. The ``ota2`` bench reached its operating point at ss_hot only
+       through ngspice's transient fallback.
+     - serious
+     - The sources of both amplifiers are wider for a lower saturation voltage, ``vbpc`` takes its drop from
+       a triode copy of the sources so it follows them over corners, and the sinks of both are sized to
+       their sources. The loop benches start from node sets that converge without the fallback, and the
+       ``ota1`` bench prints its gain at zero and at +-0.2 V per side (``gain_db``, ``gain_swing_db``).
+       Every device kept at least 51 mV until ``ota1`` was made faster for R5 with p cascodes of 0.2 um,
+       which left that cascode 9 mV at +0.2 V per side at ss_hot (``gain_swing_db`` 46.5 to 47.8 dB there,
+       against the plan's 60). A cascode bias line of its own for ``ota1`` would restore the margin and is
+       not built. The step lands 1.1 to 1.7 % short at the ss corners, mostly from the input sampling
+       (0.5 to 0.8 %, ``tracking_error_mv``).
+     - ``int1`` prints ``step_error_pct``; ``ota1`` prints ``gain_db`` and ``gain_swing_db``. Saturation
+       margins from a scratch operating-point deck, ``doc/notes/amps.md``.
+   * - R5
+     - The non-overlap chain took 1.7 to 2.5 ns, so the window from ``p2d`` rising to ``p2`` falling was
+       10.0 ns at ss_hot, and ``int1_settling`` (9.93 ns) had 0.05 ns left.
+     - serious
+     - ``p1d`` falls two short inverters after ``p1``, and ``p2d`` has its own predriver on the ``p2`` gate,
+       so it rises with ``p2``. The window is 11.3 to 11.7 ns and the smallest gap 0.45 ns at ff_hot. The
+       longer window showed that the first integrator had not settled to 0.2 % within 10 ns at the slow
+       corners (10.4 and 10.6 ns). ``ota1`` now has an input pair of 125/0.4 um, p cascodes of 0.2 um that
+       raise the pole of the fold nodes, and a tail a fifth wider, and the ``int1`` bench releases ``cal``
+       16 clocks after the ramp, when the common-mode feedback has settled. Settling is 7.9 to 9.7 ns; the
+       9.0 ns aim is missed at ss_cold and ss_hot.
+     - ``int1`` prints ``settle_ns`` and ``window_ns`` at every corner; edge tables in
+       ``doc/notes/core.md``.
+   * - R6
+     - Half the trim step was 1.68 mV at ff_hot, and measured residuals ran 0.2 to 0.4 mV past half a step,
+       so the worst of 40 comparators would pass 2 mV with a probability near 0.2. The flip point was read as
+       the midpoint of a 0.4 mV step.
+     - serious
+     - A ``pfet_01v8_lvt`` capacitor on each integration node turns on during integration at the fast
+       corners only, and the trim units are sized against the drawn cell, so the step is 1.98 mV at ss_cold
+       and 2.92 mV at ff_hot (ratio 1.47, from 1.80). The sweep after trim steps 0.2 mV from 1.6 to 2.2 mV
+       on both sides, and the residual is the end of the flip bracket farther from zero.
+     - ``trim`` bench at every corner; ``cal``, ``residual_offset_mv`` over ten samples at every corner,
+       extracted.
+   * - R7
+     - The comparators were trimmed with their inputs at 0.900 V and used at 0.935 to 0.963 V, because the
+       mirrors of ``ota2`` did not balance and because the adder's top-plate reset, clamped while ``cal``
+       is high, kicks the plates 7 to 15 mV up in conversion.
+     - serious
+     - The sinks of both amplifiers are sized to their sources and all controlled by the common-mode
+       feedback, which puts x1 and x2 within 5 mV of ``vcm`` in conversion. The adder resets its top plates
+       on ``p2d`` alone, also while ``cal`` is high, and holds the input's plates at ``vcm`` instead, so the
+       comparators are trimmed with the same reset kick that they see in use. ``cal`` sweeps after trim with
+       its inputs 10 mV above the common mode they were trimmed at.
+     - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``.
+   * - R8
+     - The 1/1 um switches on the ladder-side gates were 25 kohm at ss_cold, 10 ns with the 400 fF hold
+       capacitors, and calibration and use reach the gates through different switches.
+     - minor
+     - Both switch pairs are 4/8 um, 1.2 ns with the hold capacitor at ss_cold.
+     - ``cal`` at every corner, residual after trim.
+   * - R9
+     - The 2/4 um switches of ``integrator2`` were 6.2 kohm at ss_cold, and about 3 % of the charge was left
+       each phase.
+     - minor
+     - The switches are 6/12 um, 1.2 to 1.9 kohm, 0.96 ns with Cs2, so a phase settles to 0.2 % in 6 ns.
+     - Switch resistance from a scratch operating-point deck, ``doc/notes/amps.md``; ``mod`` at every
+       corner.
+   * - R10
+     - The ladder's taps sat 2.0 to 4.1 % off the adder scaling, because the comparators load the adder with
+       116 to 118 fF instead of 100.
+     - minor
+     - The string has 78 units, taps at +-1/78 and +-3/78.
+     - ``taps`` bench, row ``tap_ratio`` of ``signoff/quantizer.toml`` (extracted); ``make cal`` prints the
+       adder scaling (``adder_scale``).
+   * - R11
+     - The clock generator's inner nodes had no wire load, its phase lines 20 fF. The comparator's NOR latch
+       has no reset and sits metastable at a DC operating point.
+     - minor
+     - Every routed net of ``clkgen`` has a wire estimate (phase lines 75 fF, ``lat`` 30 fF), the adder's
+       new nets too, and the drawn comparator and ladder are simulated from their extraction. The latch
+       keeps no reset: every bench starts from a supply ramp, and the first latch clock sets it four clocks
+       before ``cal_ctrl`` reads a decision. No bench runs an operating point of the quantizer.
+     - ``int1`` and ``mod`` with the clock generator; extracted cells in ``cal``, ``trim`` and ``mod``.

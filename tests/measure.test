@@ -196,6 +196,34 @@ test flip_point-7 {garbled decision fails} -body {
     cresmo::flip_point {0 1 2} {0 x 1}
 } -returnCodes error -match glob -result {*neither 0 nor 1}
 
+test flip_bracket-1 {last 0 and first 1} -body {
+    cresmo::flip_bracket {-2 -1 0 1 2} {0 0 0 1 1}
+} -result {0 1}
+
+test flip_bound-1 {positive offset reads the upper end} -body {
+    cresmo::flip_bound {-2.4 -2.2 -2.0 1.8 2.0 2.2} {0 0 0 0 1 1}
+} -result 2.0
+
+test flip_bound-2 {negative offset reads the lower end} -body {
+    cresmo::flip_bound {-2.2 -2.0 -1.8 1.8 2.0 2.2} {0 0 1 1 1 1}
+} -result -2.0
+
+test flip_bound-3 {the farther end, not the midpoint, in either order of magnitudes} -body {
+    list [cresmo::flip_bound {-1.2 -0.8 -0.4} {0 1 1}] [cresmo::flip_bound {0.4 0.8 1.2} {0 0 1}]
+} -result {-1.2 1.2}
+
+test flip_bound-4 {a step across zero reads the larger side} -body {
+    list [cresmo::flip_bound {-0.6 0.2} {0 1}] [cresmo::flip_bound {-0.2 0.6} {0 1}]
+} -result {-0.6 0.6}
+
+test flip_bound-5 {garbled decision fails} -body {
+    cresmo::flip_bound {0 1 2} {0 1 ?}
+} -returnCodes error -match glob -result {*neither 0 nor 1}
+
+test flip_bound-6 {empty sweep fails} -body {
+    cresmo::flip_bound {} {}
+} -returnCodes error -match glob -result {0 abscissae*}
+
 # worst and figures
 
 test worst-1 {largest magnitude, either order} -body {

@@ -52,3 +52,22 @@ proc cresmo::corner_run {corner {vdd {}} {temp {}}} {
     }
     return [list $name $vdd $temp]
 }
+
+# signoff sim options from named words corner=C vdd=V temp=T; an empty value takes the corner's own
+proc cresmo::corner_options {words} {
+    set values [dict create corner {} vdd {} temp {}]
+    foreach word $words {
+        if {![regexp {^([a-z]+)=(.*)$} $word -> name value]} {
+            error "'$word' is not NAME=VALUE"
+        }
+        if {![dict exists $values $name]} {
+            error "unknown argument '$name'; use [join [dict keys $values] {, }]"
+        }
+        dict set values $name $value
+    }
+    if {[dict get $values corner] eq ""} {
+        error "no corner given"
+    }
+    lassign [corner_run [dict get $values corner] [dict get $values vdd] [dict get $values temp]] name vdd temp
+    return "--corner $name --at vdd=$vdd --at temp=$temp"
+}

@@ -1,7 +1,7 @@
 namespace eval cresmo {}
 
-# input midway between the last 0 and the first 1 of an ascending sweep
-proc cresmo::flip_point {inputs decisions} {
+# last input that decided 0 and first that decided 1 in an ascending sweep with one 0 to 1 step
+proc cresmo::flip_bracket {inputs decisions} {
     check_pairs $inputs $decisions
     set flips {}
     set previous_input {}
@@ -15,7 +15,7 @@ proc cresmo::flip_point {inputs decisions} {
                 error "sweep is not ascending at $input"
             }
             if {$decision != $previous_decision} {
-                lappend flips [expr {($previous_input + $input) / 2.0}] $decision
+                lappend flips [list $previous_input $input] $decision
             }
         }
         set previous_input $input
@@ -28,6 +28,18 @@ proc cresmo::flip_point {inputs decisions} {
         error "decision is not a single 0 to 1 step: [expr {[llength $flips] / 2}] changes"
     }
     return [lindex $flips 0]
+}
+
+# input midway between the last 0 and the first 1
+proc cresmo::flip_point {inputs decisions} {
+    lassign [flip_bracket $inputs $decisions] below above
+    return [expr {($below + $above) / 2.0}]
+}
+
+# the end of the bracket farther from zero, so an offset is never read smaller than it may be
+proc cresmo::flip_bound {inputs decisions} {
+    lassign [flip_bracket $inputs $decisions] below above
+    return [expr {abs($below) > abs($above) ? double($below) : double($above)}]
 }
 
 # flip-point shifts of a trim from its middle code to its lowest and highest codes, each

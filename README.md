@@ -77,25 +77,40 @@ mismatch samples at four corners). Both together do not fit the 120 minutes that
 
 ## Use
 
+`make check` builds everything from source (netlists, the logic library, the drawn quantizer and its
+extraction), runs the tests of the measurement code, runs `signoff run` on every configuration in `signoff/`,
+and prints `signoff/pending`. This is the command that CI runs.
+
 `make mod CORNER=tt` runs the whole modulator in ngspice with the calibration logic in d_cosim through
 Verilator. It applies DC inputs of -0.5, 0, +0.35 and +0.5 of full scale from a 200 ohm source, one ngspice
-run each, and prints the sinc2-decimated mean of each, the worst error and the power.
+run each, and prints the sinc2-decimated mean of each, the worst error, the power and the common mode at the
+comparator inputs.
 
-`make check` builds everything from source, runs the tests of the measurement code, runs `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`. This is the command that CI runs.
+`make cal CORNER=ss VDD=1.62 TEMP=-40` releases reset on the transistor-level quantizer, with the drawn
+comparator and ladder, and prints each comparator's trim code, its offset after trim and the decision time.
+The same target runs the sweep before trim (`benches/cal_before.sp`, which CI leaves out) on the same mismatch
+draw, and prints the offsets at code 10000 and the adder's scaling. `signoff sim` takes no fewer than two
+mismatch samples, so `make cal` runs samples 1 and 2, four simulations on two cores; `SEED=N` takes another
+draw. `CORNER` takes a process (tt, ss, ff) or a corner of the configuration (tt, ss_cold, ss_hot, ff_hot).
+Every argument is named, and an unknown corner, a supply outside 1.62 to 1.98 V or a temperature outside -40
+to 85 C stops before anything is simulated.
 
-`make cal CORNER=ss VDD=1.62 TEMP=-40` releases reset on the transistor-level quantizer and prints each
-comparator's trim code and its offset before and after trim. `CORNER` takes a process (tt, ss, ff) or a
-corner name of the configuration (tt, ss_cold, ss_hot, ff_hot); an unknown corner, a supply outside 1.62 to
-1.98 V or a temperature outside -40 to 85 C stops before anything is simulated.
+`make layout` draws the comparator and the ladder with the Magic scripts in `layout/`, runs
+`signoff run signoff/quantizer.toml` (DRC in KLayout and Magic, LVS with netgen, the decision time of one
+comparator and the ladder's tap ratio on the extracted cells), and then `make cal`. CI's build runs only
+`make layout-draw` and `make extract`.
+
+`make crossed BENCH=int1` runs one bench once at each crossed corner of `benches/crossed.toml` (fast and hot at
+1.62 V, slow and cold at 1.98 V, fast and cold at 1.62 V, and the slow and fast corners with the passives
+at the other extreme). The figures are in `doc/notes/corners.md`.
 
 ## Tools
 
-The project needs ngspice, xschem, Verilator, Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`. Its
-sign-off is the `signoff` command, which runs the benches of `signoff/cresmo.toml` at every corner and holds
-each figure to the limits in `signoff/cresmo.limits.toml`. Only a run whose last line is SIGNOFF PASS is
-signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, each with its
-reason.
+The project needs ngspice, xschem, Verilator, Magic, netgen, KLayout, Tcl with tcltest, and the SKY130 kit
+under `$PDK_ROOT`. Its sign-off is the `signoff` command, which runs the benches of `signoff/cresmo.toml` at
+every corner and holds each figure to the limits in `signoff/cresmo.limits.toml`, and checks the drawn cells
+of `signoff/quantizer.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has every failure on the list in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
 
@@ -103,9 +118,11 @@ reason.
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted into `build/spice/` |
 | `spice/` | the levels above the leaves: `integrator1`, `integrator2`, `quantizer`, `cresmo_core` |
+| `layout/` | Magic scripts that draw `comparator` and `ladder` |
 | `rtl/` | the calibration logic `cal_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks and their Tcl measurement scripts |
-| `lib/cresmo/` | the Tcl measurement package (tables, crossings, settling, sinc2 mean, flip points) |
+| `lib/cresmo/` | the Tcl measurement package (tables, crossings, settling, sinc2 mean, flip points, netlist merge) |
+| `scripts/` | the corner check of the make targets, the timing summary, the netlist merge and the layout plot |
 | `tests/` | tcltest tests of the measurement package, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, and notes on each design failure met (`doc/notes/`) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the layout plot, and notes on each design failure met (`doc/notes/`) |

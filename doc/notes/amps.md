@@ -84,3 +84,119 @@ At ss_cold the first step after `cal` ran while the output common mode of `ota1`
 The figures are from the `int1` and `ota1` benches on the schematic (`signoff sim signoff/cresmo.toml int1 --corner C`, then `ota1`), 2026-12-20. One `int1` run took 55 to 81 s of CPU.
 
 The margin left at ss_cold and ss_hot is small. Both corners now settle linearly with a time constant of about 1.35 ns, the sum of the amplifier's own (about 0.85 ns) and the phi2 top-plate gates and DAC switches in series with Cs1 (about 0.5 ns at ss_cold). At ss_cold the nfet of the top-plate gate is off at 0.9 V and the 240 um pfet alone gives 100 ohm. An ideal top-plate switch in a scratch deck brought the time constant to 1.0 ns. At ss_hot the window closes 9.98 ns after phi2d, so 9.93 ns leaves almost nothing. A wider top-plate pfet is the next place to gain margin at ss_cold, at the cost of more load on the phi2 lines of `clkgen`. Two further changes were tried and not kept. Bias branches carrying three times the current brought the bias lines up in about 60 ns but gained only 0.05 ns at ss_cold, and with twice the current the `ota1` loop bench at ss_hot found no operating point. A tail 20 % wider at the same source current gave 9.57 ns at ss_cold, but the holding-loop margin at ss_cold fell to 61 degrees.
+
+## Headroom of the p cascode at 1.62 V
+
+At ss_hot, with the outputs at vcm plus and minus 0.2 V per side, the high output of `ota1` leaves 0.52 V for the p source and the p cascode. Their saturation voltages were 0.243 V (4 x 80/0.5) and 0.225 V (2 x 80/0.35), 0.47 V together, so no cascode bias could keep both of them 50 mV inside saturation. The drop across the sources also came from R1 alone, which follows the resistor corner and the temperature and not the saturation voltage of the sources. The source margin therefore ranged from 36 mV at ss_cold to 69 mV at tt. With the output common mode that the feedback settles to, the p cascode of the high output had -19 mV of margin in `ota1` and -61 mV in `ota2` at ss_hot, and the open-loop gain of `ota1` at 0.2 V per side fell to 44.1 dB.
+
+The p cascodes are now twice as wide (4 x 80/0.35 um in `ota1`, 108/0.35 um in `ota2`). The sources are a quarter wider at the same current (5 x 80/0.5 um and 110/0.5 um), and the p mirrors of `bias` are 6.25 um for each 20 uA. This leaves 0.39 V of saturation voltage for the pair at ss_hot. The drop that sets vbpc now comes from a 10/0.5 um copy of the sources in triode, with its gate on vbp, in series with 22 um of `res_high_po`. The copy follows the saturation voltage of the sources over process and temperature, and the resistor sets the offset, so the source margin now spreads over 10 mV across the corners instead of 33 mV. The cascode replica keeps its 6.5 um, now at 1.6 times the current density of the cascodes, so the difference of their gate voltages adds to the drop. The sources carry 3 % more current than before, because the wider diode no longer matches the 5 um fingers of the sources, and the sinks were widened to match.
+
+The worst margin (Vds minus Vdsat, from the operating point) of any device of either amplifier is in the table, with the outputs at 0.4 V differential of either sign. Each amplifier was held by behavioural sources at its differential output, with its control gate at `vbn` plus the offset of the output common mode from vcm, which is the steady state of the switched-capacitor feedback. The gain is the `ota1` bench's `gain_db` and `gain_swing_db`, the worse sign.
+
+| Corner | worst `ota1` before (mV) | worst `ota2` before (mV) | worst `ota1` after (mV) | worst `ota2` after (mV) | `gain_db` before, after | `gain_swing_db` before, after |
+|---|---|---|---|---|---|---|
+| tt | 69 (M3) | 74 (M3) | 61 (M3) | 68 (M3) | 56.3, 56.3 | 55.3, 55.4 |
+| ss_cold | 36 (M3) | 40 (M3) | 51 (M3) | 58 (M3) | 55.2, 57.1 | 53.4, 55.9 |
+| ss_hot | -19 (M5) | -61 (M5) | 57 (M3) | 64 (M3) | 52.6, 53.6 | 44.1, 50.3 |
+| ff_hot | 39 (M3) | 43 (M3) | 52 (M3) | 59 (M3) | 53.2, 53.8 | 52.4, 52.9 |
+
+The margins are from a scratch operating-point deck of `bias`, `ota1` and `ota2` on the schematic, 2026-12-20. The gains are from the `ota1` bench on the schematic, 2026-12-20, before (the old cells run through the new bench) and after (`signoff sim signoff/cresmo.toml ota1 --corner C`). The gain is still short of the 60 dB of the plan at every corner, and 53.6 dB at ss_hot. The cascode's output resistance sets it, and a longer cascode would take back the headroom just won.
+
+## Operating point of the ota2 loop bench
+
+At ss_hot the `ota2` bench found no operating point by gmin or source stepping, and ngspice's transient fallback settled in a state with 12.9 mV across the tail. The probes' loops, behavioural sources of gain 20 that reach the amplifier through 1 GH inductors, start Newton's method far from the working point. Both loop benches now set the probe nodes near their working point with `.nodeset` and clamp the common-mode source to the supply rails. Both then converge at every corner without the fallback, with the old cells as well as the new, and the old `ota2` shows 89.9 mV of tail margin at ss_hot.
+
+## Mirror balance of ota2
+
+The sources of `ota2` (90 um at the density of the p diode) carried 320 uA a side, against 150 uA of half tail and 150 uA of sinks (18 and 12 um at `vbn`). The common-mode feedback had to raise its control gate 31 to 55 mV above `vbn` to sink the difference, and the output common mode sits at vcm plus that offset. The sinks are now 21 and 18 um, which take the sources less half the tail with the control gate at `vbn`.
+
+The sources are p devices and the tail and sinks n devices, so their ratio still moves by a few percent over the corners. In both amplifiers the formerly fixed sinks now also hang on the control gate, which doubles the transconductance of the common-mode loop and halves the offset that this leaves. The common-mode loop margin stays at 84 degrees or more. With the outputs held at vcm, the control gate now sits within -5.0 and +0.7 mV of `vbn` in both amplifiers at the four corners.
+
+## Output common mode after start-up
+
+A scratch deck holds `clkgen`, `bias`, `integrator1`, `integrator2` and the adder as in the `int1` bench. It ramps the supply in 20 ns, holds `cal` low for five clocks, high for 42 and then low, with the input and the DAC level at zero. The common mode of x1 and x2 is read 0.3 ns before phi1 falls, where the adder's sampling gates open. Read at the first point after the edge, it carries the kick of the opening gates, up to +30 mV on x2 at ff_hot where the level before the edge was -1 mV.
+
+| Corner | x1 before (mV) | x2 before (mV) | x1 after (mV) | x2 after (mV) | clocks to 10 mV after, x1 and x2 | peak of x1 after (V) |
+|---|---|---|---|---|---|---|
+| tt | +5.1 | +47.7 | -1.1 | -1.6 | 12.5, 10.5 | 1.78 |
+| ss_cold | -5.0 | +31.8 | -3.7 | -4.8 | 14.5, 12.5 | 1.63 |
+| ss_hot | +10.7 | +57.7 | +0.7 | -0.6 | 13.5, 11.5 | 1.68 |
+| ff_hot | +5.0 | +52.5 | +0.5 | -0.4 | 11.5, 8.5 | 2.11 |
+
+The levels are those of the fourth conversion clock. The clocks count from the end of the supply ramp to the first phi1 after which the common mode stays within 10 mV of vcm. Both outputs rise close to the supply during the ramp, as they did before, and are within 10 mV of vcm well before `cal` falls 47 clocks after the ramp. In this deck the start-up therefore does not set the common mode in conversion, and the remaining offset is the mirror balance. The figures are from that deck on the schematic at the four corners, 2026-12-20, with the clock generator as it was before its non-overlap change. The comparator input of the same deck sits at +2.0, -3.1, +2.0 and +4.7 mV from vcm in conversion, where it sat at +24, +11, +30 and +27 mV before. The supply current of the deck at tt rose by 98 uA, or 0.18 mW, for the wider sources of both amplifiers, the 20 uA added to the p diode of `bias` and the wider gates of `integrator2`.
+
+## Switches of the second integrator
+
+The 2/4 um gates of `integrator2` measured 6.2 kohm at 0.9 V at ss_cold and 3.7 to 6.3 kohm from 1.0 to 0.8 V (operating point with 1 mV across the gate). Two in series with Cs2 give 3.1 ns, and about 3 % of the charge was left at the end of an 11 ns phase. The gates are now 6/12 um, which measure 1.2 to 1.9 kohm over the same range. That is 0.96 ns with Cs2, so a phase settles to 0.2 % within 6 ns. The loop benches of both amplifiers carry the new size in their networks. The wider gates add about 27 um2 of gate to the four phase lines, an estimated 0.03 mW at 40 MHz.
+
+## Phi2 window and settling
+
+The `int1` bench prints `window_ns`, the time from phi2d rising through half the supply to phi2 falling through 90 % of it, the shortest over the measured steps. The settling band is held against the value of x1 at the end of that window, so a longer window reads a slow tail that a shorter one hid. The clock generator's non-overlap change lengthened the window from 9.98 to 10.84 ns to 11.31 to 11.68 ns. The first integrator settles linearly with a time constant of 1.44 ns at ss_cold and about 1.2 ns at ss_hot, and still moves x1 by about 1.5 mV between 10 ns and the end of the longer window. The old and the new amplifiers therefore both read over 10 ns at ss_cold and ss_hot with the new clock generator.
+
+| Corner | amplifiers, clock generator | `settle_ns` | `step_error_pct` | `window_ns` | `tracking_error_mv` |
+|---|---|---|---|---|---|
+| tt | old, old | 9.13 | -0.37 | 10.73 | 0.11 |
+| tt | old, new | 9.40 | -0.32 | 11.63 | 0.60 |
+| tt | new, new | 9.32 | -0.35 | 11.63 | 0.59 |
+| ss_cold | old, old | 9.88 | -2.37 | 10.54 | 10.57 |
+| ss_cold | old, new | 10.51 | -2.08 | 11.51 | 10.56 |
+| ss_cold | new, new | 10.39 | -1.93 | 11.51 | 10.57 |
+| ss_hot | old, old | 9.93 | -3.12 | 9.98 | 4.89 |
+| ss_hot | old, new | 10.65 | -2.60 | 11.31 | 5.05 |
+| ss_hot | new, new | 10.61 | -1.82 | 11.31 | 5.05 |
+| ff_hot | old, old | 8.54 | -0.38 | 10.84 | -0.25 |
+| ff_hot | old, new | 8.75 | -0.37 | 11.68 | -0.15 |
+| ff_hot | new, new | 8.61 | -0.54 | 11.68 | -0.15 |
+
+The rows with both new are `signoff sim signoff/cresmo.toml int1 --corner C` on the schematic, 2026-12-20. The rows with the old amplifiers are the same deck with the old `bias`, `ota1`, `ota2` and `integrator2` put in its place, the same day. The rows with the old clock generator also carry the adder as it was then, and the other rows the adder of the same day. With the same clock generator, the step at ss_hot now lands 1.8 % short where the old amplifiers left 2.6 %. The rest of the shortfall at both ss corners is not in the amplifiers, whose devices all keep 50 mV of margin. It appears on the step at zero input as well (-1.2 % at ss_hot), and follows neither the gain nor the tracking error. Its cause is still under study.
+
+## Bias lines at start-up
+
+The `int1` bench releases `cal` six clocks after the supply ramp. During the ramp the p sources turn on with vbp before vbnc has brought up the n cascodes, both outputs run up toward the supply, and the switched-capacitor feedback then removes about 30 % of the common-mode error per clock. The wider sources put a quarter more gate on vbp, which the 20 uA of the p diode's branch pulled down about a clock later. At the first step, 6.5 clocks after the ramp, the common mode of x1 at ss_cold was then still 215 mV above vcm, against 137 mV with the old cells, and that step read 11.50 ns where the old amplifiers read 10.51 ns. The three later steps settled slightly faster than with the old cells.
+
+The p diode of `bias` now carries 40 uA (12.5/0.5 um, fed by an 8/0.5 um mirror), which pulls vbp down twice as fast. Its mirrors keep 20 uA each, so the operating point does not change. The common mode of x1 at the first step is now 130 mV above vcm at ss_cold, and the bench reads 10.39 ns there. The branch adds 36 uW at tt.
+
+A 44 um or 100 um `res_high_po` between the p diode and the vbp line of the amplifiers was tried first. It kept the outputs off the supply during the ramp (peaks of 1.13 and 1.02 V at ss_cold), but the slower vbp line then held the common mode away from vcm until 18.5 to 21.5 clocks after the ramp, so it was not kept.
+
+## Slow tail at the ss corners
+
+With the longer phi2 window, `int1` read 10.39 ns at ss_cold and 10.61 ns at ss_hot. From 5 to 8 ns after phi2d, x1 settled with a time constant of 1.25 to 1.56 ns, against 0.73 and 1.13 ns from the crossover frequencies of the integrating loop in the `ota1` bench (217 and 141 MHz). Scratch copies of the bench at ss_hot, one change at a time, took the tail apart.
+
+| Change from the bench at ss_hot | `settle_ns` |
+|---|---|
+| none (longer list of saved nodes) | 10.48 |
+| steps taken ten clocks later | 10.45 |
+| steps later, `ota1` tail 3 x 88 um, sinks 121 um | 10.26 |
+| steps later, tail 3 x 88 um, sources 5 x 84 um | 10.27 |
+| the same with references through 0.01 ohm | 10.01 |
+| the same with a 1 ohm voltage-controlled top-plate switch | 9.71 |
+| the same with phi2 top-plate gates of 80/160 um | 10.37 |
+| the same with phi2 top-plate gates of 160/320 um | 10.29 |
+| DAC reference gates three times wider, steps as before | 10.49 |
+
+The phi2 top-plate gates are at their best width. Wider gates bring more channel and junction capacitance onto the summing nodes than they take out of the series resistance, and gates of 360/720 um loaded the phi2 line of `clkgen` until phi2d rose before phi2. The ideal switch shows what the gate costs at ss_hot, about 0.55 ns, most of it in the first 6 ns, where the summing nodes swing by 0.2 V per side and the gate's resistance rises. The reference line costs about 0.25 ns, and only on the step at code 4, where all four units draw charge from vrefp on one side and from vrefn on the other. Their 1.6 pC a side takes the differential reference 5 mV down 5 ns after phi2d at ss_hot, and it recovers with the loop. The rest of the tail is the amplifier, whose transconductance at ss_hot sets the linear time constant.
+
+The amplifier could not simply be made faster. A tail 10 % wider took the margin of the holding loop at ss_cold from 66.8 to 60.4 degrees, 20 % wider to 57.2 degrees, and an input pair of 125/0.4 um alone to 58.1 degrees. The holding loop crosses over near 0.9 to 1.2 GHz, close to the pole of the fold nodes, where the gate capacitance of the p cascodes (4 x 80/0.35 um, an estimated 0.6 pF) is the largest part. P cascodes of 0.25 um raise that pole and alone took the margin at ss_cold to 70.3 degrees and the crossover of the integrating loop from 217 to 275 MHz, while the gain at ss_cold fell from 57.1 to 55.8 dB.
+
+With these cascodes, an input pair of 125/0.4 um and a tail of 3 x 88 um, the bench read 9.96 ns at ss_hot with 65.0 degrees at ss_cold, too close to the limit, so the cascodes were made shorter still to make room for a tail a fifth wider. At 0.2 um and the old width their lower threshold set the fold nodes about 0.1 V lower, and at ss_hot, with the outputs 0.2 V apart per side, the p cascode of the high output kept no saturation margin while the sources kept 171 mV. A 0.2 um cascode replica in `bias` would have restored the split, but it would also have raised vbpc for `ota2`, whose cascodes are 0.35 um long and whose sources keep about 64 mV. The cascodes are therefore 4 x 46/0.2 um, a third of the old gate area, narrow enough to set the fold nodes between the two.
+
+`ota1` now has p cascodes of 4 x 46/0.2 um, an input pair of 125/0.4 um, which keeps 50 um2 of gate for flicker noise, and a tail of 3 x 96/0.5 um. The sinks are 60 and 50 um, 110 um a side, so that they take the unchanged sources less the wider tail with the control gate near `vbn`. The supply current of `ota1` is set by its sources, so the power does not change, which has not been checked in the `mod` bench. The `int1` bench now releases `cal` 16 clocks after the supply ramp, when the common-mode feedback has settled, as it has in the modulator, and takes 523 ns instead of 273 ns.
+
+| Corner | `settle_ns` before, after | `step_error_pct` before, after | `window_ns` | `tracking_error_mv` before, after | `dm_pm_deg` before, after | `cm_pm_deg` before, after |
+|---|---|---|---|---|---|---|
+| tt | 9.32, 7.90 | -0.35, -0.28 | 11.63 | 0.59, 0.59 | 75.0, 80.2 | 93.2, 95.7 |
+| ss_cold | 10.39, 9.48 | -1.93, -1.67 | 11.51 | 10.57, 10.55 | 66.8, 68.1 | 104.7, 107.1 |
+| ss_hot | 10.61, 9.74 | -1.82, -1.13 | 11.31 | 5.05, 5.02 | 79.3, 79.6 | 97.1, 99.3 |
+| ff_hot | 8.61, 7.21 | -0.54, -0.32 | 11.68 | -0.15, -0.15 | 71.3, 76.4 | 94.3, 96.4 |
+
+The figures are from `signoff sim signoff/cresmo.toml int1 --corner C --samples 0 -j 1` and the same for `ota1`, on the schematic, 2026-12-20, before and after the change. The `int1` figures before at tt and ff_hot are those of the section on the phi2 window. After the change `gain_db` is 56.8, 57.9, 54.7 and 54.7 dB at tt, ss_cold, ss_hot and ff_hot, against 56.3, 57.1, 53.6 and 53.8 dB before. The short cascodes cost gain at the swing, and `gain_swing_db` at ss_hot fell from 50.3 to 47.8 dB. In a scratch copy of the bench at ss_hot, with x1 at +0.39 V, the p cascode of the high output kept 9 mV of saturation margin and the p source 133 mV, against 51 and 57 mV before.
+
+The figure moves from run to run. For an intermediate version of the amplifier, the deck and netlist that `signoff sim` had run at ss_hot, run again by hand, took 13850 time points instead of 13844 and read 9.55 ns where `signoff sim` had read 9.72 ns. About 0.2 ns of the margin at ss_hot is therefore numerical.
+
+The on-chip reference decoupling of `cresmo_core` is five 50 x 50 um MIM units, 25 pF nominal and 27.9 pF at the high cap corner, where the bench carries an ideal 20 pF. With the core's five units in the bench, the step at code 4 at ss_hot read 10.14 ns instead of 10.03 ns (scratch deck with the 125/0.4 um pair, 4 x 80/0.25 um cascodes and the old tail). More decoupling lowers the dip but slows its recovery through the 20 ohm of each reference.
+
+## Shortfall of the step at the ss corners
+
+The step landed 1.9 % short at ss_cold and 1.8 % short at ss_hot, where the gain of `ota1` accounts for about 0.3 %. A scratch copy of the bench that saves the top and bottom plates of every DAC unit and the summing nodes splits the shortfall into charge that never reaches Cs1 and charge that has not yet moved at the end of the window. Charge is conserved on the summing nodes, and the step predicted from the plate voltages matched the measured step within 0.6 mV.
+
+The input sampling is the largest part. In phi1 each side charges 4 pF from the 200 ohm source through the input switches and the phi1 top-plate gates, a time constant of 2 to 2.5 ns at ss_cold, and at phi1 falling the bottom plates were still 4 to 6 mV (differential) short of a full-scale input. That is 0.5 to 0.8 % of the step, and `tracking_error_mv` reports it. The summing nodes held 1 to 2 mV at the end of the window, of which about 1 mV is the finite gain and the rest the unsettled tail, and on the step at code 4 the bottom plates were 1.3 mV short of the references. The step at zero input therefore still lands 0.6 to 1.0 % short. Taking the steps after start-up had settled brought the worst step from -1.82 to -1.23 % at ss_hot.

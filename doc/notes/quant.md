@@ -2,7 +2,7 @@
 
 ## Trim step across corners
 
-The first trim sat on the latch output nodes with a unit of one minimum `nfet_01v8` (0.42/0.15). A comparator at code 0 moved only 25 mV at ss_cold and 52 mV at ff_hot, so the range at the weak corner was at the limit while the strong corner stepped near 4 mV. Moving the same units to the integration nodes (the input pair drains) gave 37 mV at ss_cold and 77 mV at ff_hot. The trim now sits on the integration nodes, with an always-on 8/0.5 MOS load on each node that scales the step down.
+The first trim sat on the latch output nodes with a unit of one minimum `nfet_01v8` (0.42/0.15). A comparator at code 0 moved only 25 mV at ss_cold and 52 mV at ff_hot, so the range at the weak corner was at the limit while the strong corner stepped near 4 mV. Moving the same units to the integration nodes (the input pair drains) gave 37 mV at ss_cold and 77 mV at ff_hot. The trim now sits on the integration nodes. An always-on 8/0.5 MOS load on each node scaled the step down until the trim was sized on the extracted cell (see the last section).
 
 The step still changes with the overdrive of the input pairs, so it grows from ss_cold to ff_hot. The scratch step deck holds four comparators at codes 10000, 01111, 00000 and 11111 on ideal inputs (`reltol=1e-4`, 0.2 mV steps near zero and 2 mV steps for the range). With the present cell it gives the following figures.
 
@@ -15,7 +15,7 @@ The 2 mV limit needs half a step of margin below it at ff_hot, and the range mus
 
 ## Binary weights out of step
 
-With each bit drawn as one wide device (W = 0.42 x 2^k, nf = 2^k), code 01111 flipped 1 mV above code 10000 at tt instead of one step below it. The kit chooses the model bin on the total width, so each bit had its own bin and its own capacitance per finger. Each bit is now the 0.42/0.15 unit with `mult` = 2^k. The copies share one mismatch draw, which is accepted here because the weights only need to be monotonic.
+With each bit drawn as one wide device (W = 0.42 x 2^k, nf = 2^k), code 01111 flipped 1 mV above code 10000 at tt instead of one step below it. The kit chooses the model bin on the total width, so each bit had its own bin and its own capacitance per finger. Each bit is now 2^k copies of one unit (`mult`), 0.42/0.15 at the time and 0.84/0.15 since the sizing in the last section. The copies share one mismatch draw, which is accepted here because the weights only need to be monotonic.
 
 ## Weak drivers on the trim capacitors
 
@@ -64,4 +64,43 @@ A scratch deck with `tran 20p` ran eleven minutes for 80 clocks, because ngspice
 
 The first `trim` deck drove the latch from `clkgen`. With three comparators and 10 clocks it took 50 s of CPU and 5,882 time points, against 7.9 s and 1,599 points with a pulse source on `lat`, and a plain 0.5 mV staircase over the +-65 mV that ff_hot needs would have taken about 280 clocks. The deck now drives `lat` from a pulse with 100 ps edges through 50 ohm and 35 fF, close to the 73 ps rise and 57 ps fall of `clkgen`'s own `lat` at tt with the same load. Each comparator's input first bisects +-128 mV in seven decisions down to 1 mV, and a 0.5 mV staircase of 13 decisions about that level gives the flip point, so a run is 20 clocks. At every corner each bisection decision agreed with the staircase that followed it.
 
-With the present cell the `trim` bench gives a range of 29.06 mV and a step of 1.92 mV at ss_cold, and 50.61 mV and 3.36 mV at ff_hot (`signoff sim signoff/cresmo.toml trim --corner C`, schematic, no mismatch, 2026-12-20).
+With the cell of that day the `trim` bench gives a range of 29.06 mV and a step of 1.92 mV at ss_cold, and 50.61 mV and 3.36 mV at ff_hot (`signoff sim signoff/cresmo.toml trim --corner C`, schematic, no mismatch, 2026-12-20).
+
+Each comparator input is loaded with the adder's nine 150 fF units (1.35 pF to `vss`) behind its 200 ohm source, as in the `decision` deck. On the extracted comparator the 200 ohm sources alone form sub-picosecond poles with the coupling capacitors, which slows the run. With the load, the extracted run of the cell before the re-sizing took 21 s of CPU at tt, against 67 to 78 s without it, and gave a range of 24.50 mV against 24.55 mV.
+
+## Trim step over corners on the extracted cell
+
+The trim step grows from the slow to the fast corners, because the overdrive of the input pairs grows with them while the trim capacitance stays. On the schematic of the cell above, the `trim` bench gave steps of 1.92 mV at ss_cold and 3.36 mV at ff_hot, a ratio of 1.75. The residual after trim is at most half a step plus the shift between calibration and use, against a limit of 2 mV, while the range must reach 25 mV each way at the weakest corner. A flat step serves both ends. Extraction made it worse, because about 45 fF of wiring on fa and on fb cut the extracted range to 16.5 mV at ss_cold (step 1.06 mV) and left a ratio of 1.85.
+
+A `pfet_01v8_lvt` MOS capacitor on each integration node, with its source, drain and body at `vdd`, turns on only once the node has fallen by more than |Vtp|. The model's threshold of one 10/0.5 finger is 0.21 V at ff_hot, 0.43 V at tt and 0.67 V at ss_cold (ngspice operating point at zero drain bias). The capacitor therefore turns on early in integration at the fast corners and late at ss_cold, so it loads the node mostly where the step is large. An always-on load lowers the step by the same fraction at every corner and leaves the ratio alone. The wiring already puts about 45 fF of fixed load on each node, so the old 8/0.5 load was removed, and the trim unit was widened to win back the range at ss_cold.
+
+The sizes were chosen on copies of the extracted netlist of the old layout, with the device sizes edited in place and the wiring kept (`trim` deck, no mismatch, 2026-12-20).
+
+| Unit (um) | pfet capacitor (um) | Step at ss_cold (mV) | Range at ss_cold (mV) | Step at ff_hot (mV) | Ratio |
+|---|---|---|---|---|---|
+| 0.42/0.15, 8/0.5 fixed load | none | 1.06 | 16.5 | 1.97 | 1.85 |
+| 0.55/0.15 | none | 1.92 | 29.5 | 3.40 | 1.77 |
+| 0.55/0.15 | 12/0.5 | 1.55 | 23.5 | 2.40 | 1.55 |
+| 0.70/0.15 | 12/0.5 | 1.86 | 28.5 | 2.94 | 1.58 |
+| 0.70/0.15 | 16/0.5 | 1.76 | 27.0 | 2.69 | 1.53 |
+| 0.80/0.15 | 16/0.5 | 1.94 | 29.5 | 3.00 | 1.55 |
+| 0.80/0.15 | 20/0.5 | 1.84 | 28.0 | 2.77 | 1.51 |
+| 0.84/0.15 | 16/0.5 | 2.00 | 30.5 | 3.13 | 1.56 |
+| 0.84/0.15 | 18/0.5 | 1.95 | 29.5 | 3.00 | 1.54 |
+
+The capacitor costs step at ss_cold as well, about a fifth for 12/0.5 on the 0.55 unit, so the unit has to grow with it. A 9/1.0 capacitor on the 0.80 unit gave the same figures as 16/0.5 within 0.02 mV, so the loss at ss_cold does not come from the gate overlap. Trim drivers 1.5 times wider changed no figure by more than 0.01 mV, and they keep their sizes. The cell was drawn with the 0.84 unit and 18/0.5, which gave steps of 2.02 mV at ss_cold and 3.03 mV at ff_hot on its own extraction. The capacitor was then raised to 20/0.5, which a copy put at 1.98 and 2.92 mV, and the cell was drawn again.
+
+The drawn cell gave the following figures on its merged extraction (`signoff sim signoff/cresmo.toml trim --corner C --samples 0 -j 1`, and the `decision` deck through a copy of that configuration, 2026-12-20, no mismatch). The CPU time is the user time of the whole command.
+
+| Corner | Range (mV) | Step (mV) | Flip point at 10000 (mV) | Decision time (ns) | CPU time of the trim run |
+|---|---|---|---|---|---|
+| tt | 39.0 | 2.57 | +0.25 | 1.82 | 20 s |
+| ss_cold | 30.0 | 1.98 | +0.25 | 2.38 | 16 s |
+| ss_hot | 34.5 | 2.29 | +0.75 | 2.41 | 19 s |
+| ff_hot | 44.0 | 2.92 | +0.74 | 1.55 | 21 s |
+
+The step ratio from ff_hot to ss_cold is 1.47. The shift to 00000 is 16 codes and the shift to 11111 is 15, and their step per code agrees within 3 % at every corner (1.97 and 2.00 mV at ss_cold, 2.91 and 2.93 mV at ff_hot), so the top bit keeps its weight. A copy of the deck with code 01111 in place of 00000 flipped 1.5 mV below code 10000 at ss_cold, 2.0 mV at tt and ss_hot and 2.5 mV at ff_hot, on the 0.5 mV grid of the staircase, so the codes stay monotonic across the top bit. At ff_hot half a step is 1.46 mV, which leaves 0.54 mV of the 2 mV limit for the shift between calibration and use. The `cal` deck with mismatch has not been run on this cell.
+
+The decision time rose from 2.15 to 2.38 ns at ss_cold, because the wider units and the pfet capacitors add capacitance on fa and fb. It stays within the 3 ns limit with some margin.
+
+The sizes rely on the extracted wiring. On the schematic, which has no wire estimates, the same cell steps 3.42 mV at ss_cold and 4.42 mV at ff_hot (ratio 1.29, `signoff sim ... --schematic`, same day). The project's configuration simulates the extracted comparator, so the schematic figures are for comparison only.

@@ -36,3 +36,13 @@ The nodes that limit the step were found from a third-difference estimate of the
 The deck now runs 88 clocks instead of 93. The sweep before trim starts two clocks earlier (the adder read the first level within 0.01 mV of the second in the first deck), reset is released two clocks before that sweep ends, because `cal` rises only on the third rising edge, and the sweep after trim starts from the last decision pair at -8 mV. The phases carry the gate capacitance of the `integrator1` and `integrator2` switches (0.17 to 1.77 pF) instead of 100 fF on four of them, which also gives the adder the edges it sees in the core. Every comparator transistor has `nrd=0` and `nrs=0`, which removes two internal nodes from each of them, as in the core notes.
 
 The sample-1 runs of the final cell then took 572 s at tt, 523 s at ff_hot and 623 s at ss_cold, with eight simulations sharing the eight cores. The first deck with the first cell, run at ss_cold beside them, took 765 s, so the cut at the slowest corner is about 19 %. Through `signoff sim` without mismatch, the final deck took 700 s at tt, 658 s at ff_hot and 746 s at ss_cold on the same loaded machine, so the CPU time of a run moves by a quarter or more with the load, and only runs made side by side compare. A run is still about eight times the 75 s that the plan allows, and the 4-minute time-out still cuts it. The clock generator sets the steps and the comparators set the cost of each step, and neither can be cut further from the deck without loosening the tolerance that the decisions need.
+
+## Phase sources in the cal bench
+
+The `cal` bench drives the adder's phases (`p1`, `p1b`, `p2d`, `p2db`) and `lat` from pulse sources with the clock generator's edges, since `mod` runs the clock generator itself at every corner. The first version fed them through 20 ohm, and a run of 1,810 ns took 9.5 CPU minutes at tt, longer than with the clock generator. Each phase line carries the estimated gate load of the integrators (0.17 to 1.77 pF), so 20 ohm made nodes with time constants of a few picoseconds, and KLU stalled on them: 300 ns took 85 s with KLU and 19 s with the default sparse solver, at 50 ohm in both. With one ohm or less the lines follow the sources exactly and KLU was fast again (17 s), but that is no real source impedance. The bench now feeds every phase through 50 ohm, which lags a 0.64 pF line by 32 ps, and uses the default solver. Behavioural sources for the input also stalled KLU at the first phase edge ("timestep too small" on `vss#branch`), so the input and its common mode come from linear controlled sources.
+
+## Extracted comparator
+
+With the drawn comparator, 400 ns of the `cal` bench took 113 s of CPU against 49 s with the schematic, at tt on a loaded machine. Magic extracts every copy of a multiplied device as a transistor of its own, so the 31 trim units on each integration node and the layout's dummies took the comparator from 77 to 140 devices. Removing all 445 extracted capacitors gave back little (98 s), while merging the parallel copies into one instance with `m`, capacitors kept, brought the run to 62 s. The simulated netlist of a drawn comparator is therefore Magic's extraction with its parallel MOS capacitors merged (`scripts/merge_parallel.tcl`), which leaves 84 devices. Merged copies share one mismatch draw, as the schematic's `mult` copies already do.
+
+The first version merged every parallel device, the input pairs' fingers too (m = 2). With that netlist the first comparator of the quantizer showed offsets before trim of -0.22 and -0.05 mV in two mismatch samples at tt, and trimmed to code 15 or 16 in all eight samples of four corners, while the other three spread over +-15 mV, as did all four on the schematic and on the unmerged extraction (-4.1 and +7.7 mV for the first). ngspice drew no usable mismatch for the merged input pairs of the first instance. The cause inside ngspice was not traced. Only devices with drain tied to source, the trim units and the dummies, are merged now, and the first comparator's offsets before trim were -3.9 and -0.2 mV in the same two samples.

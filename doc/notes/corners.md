@@ -1,0 +1,43 @@
+# Crossed corners
+
+The four locked corners pair the slow process with low supply and the fast process with high supply, and the
+passives follow the process. The specification's ranges also allow the crossings below. `make crossed
+BENCH=name` runs one bench once at each of them from `benches/crossed.toml`, a configuration kept outside
+`signoff/`, with the cells and layout of `signoff/cresmo.toml`. The comparator is the drawn cell, extracted;
+the other blocks are schematics. None of these runs has mismatch.
+
+| Name | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| `ff_hot_low` | ff | 1.62 | 85 | low |
+| `ss_cold_high` | ss | 1.98 | -40 | high |
+| `ff_cold_low` | ff | 1.62 | -40 | low |
+| `ss_cold_rc_low` | ss | 1.62 | -40 | low |
+| `ff_hot_rc_high` | ff | 1.98 | 85 | high |
+
+## Results
+
+Each block's shortest bench was run once at every crossing (`make crossed BENCH=ota1`, `ota2`, `int1`,
+`trim` and `decision`, 2026-12-20). Every figure holds its limit. The worst of each row is in bold.
+
+| Figure | Limit | `ff_hot_low` | `ss_cold_high` | `ff_cold_low` | `ss_cold_rc_low` | `ff_hot_rc_high` |
+|---|---|---|---|---|---|---|
+| `ota1` differential margin (deg) | at least 60 | 81.0 | 78.7 | 79.1 | **66.5** | 80.0 |
+| `ota1` common-mode margin (deg) | at least 45 | 96.0 | 97.7 | 95.5 | 104.4 | **95.8** |
+| `ota1` gain at +-0.2 V per side (dB) | | **47.4** | 60.0 | 54.3 | 56.0 | 54.9 |
+| `ota2` differential margin (deg) | at least 60 | 82.9 | 79.3 | 83.5 | **74.6** | 80.4 |
+| `ota2` common-mode margin (deg) | at least 45 | 87.0 | 86.9 | 88.9 | 96.3 | **84.9** |
+| `int1` settling to 0.2 % (ns) | at most 10 | 7.63 | **8.52** | 7.16 | 8.30 | 8.50 |
+| `int1` window (ns) | | **11.53** | 11.69 | 11.73 | 11.51 | 11.68 |
+| `trim` range (mV) | at least 25 | 36.5 | 36.5 | 33.0 | **29.0** | 43.0 |
+| `trim` step (mV) | | 2.44 | 2.42 | 2.18 | 1.92 | **2.86** |
+| decision time at 5 mV (ns) | at most 3 | 1.79 | 1.94 | 1.70 | **2.42** | 1.57 |
+
+Nothing failed at a crossing, so no crossing became a row of its own. The `ss_cold_rc_low` crossing, slow
+devices with fast passives, is the weakest for the first amplifier's holding loop, whose margin falls from
+68.1 degrees at ss_cold to 66.5, and for the decision time. `ff_hot_low`, fast devices at the low supply, gives
+the lowest gain at full swing, because the p cascode of `ota1` runs close to the edge of saturation at the
+high output there, as it does at ss_hot.
+
+The crossed runs of `ota1`, `ota2` and `int1` came from the amplifiers of that day, and `trim` and `decision`
+from the drawn comparator with its parallel trim capacitors merged as in every bench. The `cal` and `mod`
+benches were not run at the crossings.
