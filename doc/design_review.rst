@@ -148,7 +148,10 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - The sinks of both amplifiers are sized to their sources and all controlled by the common-mode
        feedback, which puts x1 and x2 within 5 mV of ``vcm`` in conversion. The adder resets its top plates
        on ``p2d`` alone, also while ``cal`` is high, and holds the input's plates at ``vcm`` instead, so the
-       comparators are trimmed with the same reset kick that they see in use. ``cal`` sweeps after trim with
+       comparators are trimmed with the same reset kick that they see in use. In the CI run of d2469c0 the
+       mean common mode at the comparators in conversion lay within 6.1 mV of its mean over the last
+       clocks of calibration at every corner, but single clocks wander by about 10 mV in both modes, up to
+       16 mV from the calibration mean at ff_hot; that wander is not traced. ``cal`` sweeps after trim with
        its inputs 10 mV above the common mode they were trimmed at.
      - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``.
    * - R8

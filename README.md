@@ -26,54 +26,75 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 
 ## Results
 
-The figures below are from `signoff run signoff/cresmo.toml` inside `.ci/run`, in a clean clone of commit
-d80ab89 on 2026-12-20, on the schematic. Each row is the specification's, except `trim_range`, which is
-the project's own, and the table is the one that signoff writes in `spec/table.md`.
+The figures below are from `.ci/run` in a clean clone of commit d2469c0 on 2026-12-20 (`signoff run
+signoff/cresmo.toml` and `signoff run signoff/quantizer.toml`, with an empty HOME). The comparator and the
+ladder are the drawn cells, extracted; every other block is a schematic. Each row is the specification's,
+except `trim_range`, which is the project's own. The worst column names the corner and, for the sampled rows,
+the worst of ten mismatch samples.
 
 | Row | Limit | tt | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.073 | | % FS | met |
-| the same at every corner (`mod_corners`) | at most 1 | 0.073 | 0.079 (ff_hot) | % FS | met |
-| total power during conversion (`power`) | at most 7.5 | 6.72 | | mW | met |
-| first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 9.13 | 9.93 (ss_hot) | ns | met |
-| ota1 differential loop margin, worst network | at least 60 | 79.6 | 67.4 (ss_cold) | deg | met |
-| ota1 common-mode loop margin, worst network | at least 45 | 99.1 | 99.1 (tt) | deg | met |
-| ota2 differential loop margin, worst network | at least 60 | 88.9 | 67.9 (ss_cold) | deg | met |
-| ota2 common-mode loop margin, worst network | at least 45 | 102.8 | 96.8 (ff_hot) | deg | met |
-| trim range, smaller shift from code 10000 to 00000 and 11111 (`trim_range`, no mismatch) | at least 25 | 41.1 | 29.1 (ss_cold) | mV | met |
-| residual offset after trim, worst of four over ten samples (`residual_offset`) | at most 2 | | | mV | not measured, runs cut |
-| reset release to calibration done (`cal_clocks`) | at most 128 | | | clocks | not measured, runs cut |
-| decision time at 5 mV overdrive (`decision_time`) | at most 3 | | | ns | not measured, runs cut |
+| whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.064 | | % FS | met |
+| the same at every corner (`mod_corners`) | at most 1 | 0.064 | 0.119 (ss_hot) | % FS | met |
+| total power during conversion (`power`) | at most 7.5 | 7.34 | | mW | met |
+| first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 7.90 | 9.74 (ss_hot) | ns | met |
+| ota1 differential loop margin, worst network | at least 60 | 80.2 | 68.1 (ss_cold) | deg | met |
+| ota1 common-mode loop margin, worst network | at least 45 | 95.7 | 95.7 (tt) | deg | met |
+| ota2 differential loop margin, worst network | at least 60 | 81.1 | 74.8 (ss_cold) | deg | met |
+| ota2 common-mode loop margin, worst network | at least 45 | 86.3 | 84.0 (ff_hot) | deg | met |
+| trim range, smaller shift from code 10000 to 00000 and 11111 (`trim_range`, no mismatch) | at least 25 | 38.0 | 29.0 (ss_cold) | mV | met |
+| residual offset after trim, worst of four (`residual_offset`) | at most 2 | 1.83 | 1.91 (ff_hot) | mV | met |
+| the same, stretch (`residual_offset_stretch`) | at most 1 | 1.83 | 1.91 (ff_hot) | mV | missed, printed |
+| reset release to calibration done (`cal_clocks`) | at most 128 | 42 | 42 | clocks | met |
+| decision time at 5 mV overdrive, trimmed (`decision_time`) | at most 3 | 1.88 | 2.50 (ss_hot) | ns | met |
 
-The decimated means at tt were -0.5007, 0.0000, 0.3505 and 0.5007 for inputs of -0.5, 0, +0.35 and +0.5 of
-full scale, and at ss_cold -0.5004, 0.0000, 0.3498 and 0.5002. The `cal` runs are cut by their time-out in
-CI (see below), so its three rows stand in `signoff/pending`. Outside sign-off, the `cal` deck on mismatch
-sample 1 left worst residuals of 1.72 mV at tt, 1.69 mV at ff_hot and 1.38 mV at ss_cold, with 42 clocks of
-calibration and decision times of at most 0.97 ns (`doc/notes/quant.md`). What is not met or not built yet
-is listed, with its reason, in `signoff/pending`: the `cal` rows, the model and its SNDR, the logic bench and
-flow, the drawn quantizer, the 200-seed sweep and the datasheet.
+The residual offset is read with the comparator inputs 10 mV above the common mode they were trimmed at, and
+as the end of each comparator's flip bracket farther from zero (`doc/notes/quant.md`). Its worst per corner is
+1.83 mV at tt, 1.53 at ss_cold, 1.70 at ss_hot and 1.91 at ff_hot. The first integrator's step lands 0.28 %
+(tt) to 1.67 % (ss_cold) short of the ideal step (`step_error_pct`), and the window from `p2d` rising to `p2`
+falling is 11.31 ns at ss_hot and 11.51 to 11.68 ns elsewhere. The decimated means at tt were -0.5006,
+0.0000, 0.3505 and 0.5006 for inputs of -0.5, 0, +0.35 and +0.5 of full scale, and at ss_hot -0.5006,
+0.0001, 0.3506 and 0.5012.
+
+The common mode at the comparator inputs, taken 0.1 ns before each latch clock, moves from clock to clock by
+up to about 10 mV in calibration and in conversion alike. Its mean over conversion lay 8.9 mV below `vcm` at
+tt (-15.0 mV over the last clocks of calibration), 1.9 mV at ss_cold (-1.9), 6.4 mV at ss_hot (-10.4) and
+10.2 mV at ff_hot (-6.6), and its worst single clock 22.9 mV below, at ff_hot (`adder_cm_mean_mv`,
+`adder_cm_cal_mv`, `adder_cm_mv` of `mod`). The `cal` bench holds its comparator inputs 10 mV off the common
+mode of calibration, which covers the shift of the means but not the worst clock.
+
+`signoff run signoff/quantizer.toml` judges the drawn cells alone: no DRC error in KLayout's deck or in Magic's
+rules, an LVS match for both cells, a decision time of one comparator at 5 mV overdrive of at most 2.45 ns
+(ss_hot, row `decision_time` of that configuration) and a tap ratio of 0.025641 (2/78 within 1 %) at tt, ss_cold, ss_hot
+and ff_hot, and the planted layout fault caught. The crossed corners beyond the locked four were run outside
+CI, and every figure held its limit there (`doc/notes/corners.md`). What is not built yet is listed, with its
+reason, in `signoff/pending`: the model and its SNDR, the logic bench and flow, the 200-seed sweep, two
+planted faults and the datasheet.
 
 ## Verification time
 
-The same `.ci/run` took 4,091 s for `make check` on 8 cores, well over the specification's aim of 30 minutes.
-`.ci/run` prints the wall time of each bench run from its run folder, and counts apart the runs that did not
-finish:
+The same `.ci/run` took 4,091 s (68 minutes) for `make check` on 8 cores. `.ci/run` prints the wall time of
+each bench run from its run folder. With every core busy, a run's wall time is close to its CPU time for the single-thread
+decks, while the 16 `mod` runs (four ngspice runs each for four corners) share the cores two to one.
 
 | Bench | Runs | Longest (s) | Total (s) |
 |---|---|---|---|
-| `mod` | 4 corners, four ngspice runs each | 2,802 | 9,567 |
-| `int1` | 4 | 205 | 785 |
-| `trim` | 4 | 40 | 147 |
-| `ota1` | 4 | 42 | 89 |
-| `ota2` | 4 | 31 | 55 |
-| `cal` | 40, each cut at 4 minutes | | |
+| `cal` | 40 (ten samples at four corners) | 468 | 14,931 |
+| `mod` | 4 corners, four ngspice runs each | 2,054 | 7,417 |
+| `int1` | 4 | 225 | 781 |
+| `trim` | 4 | 62 | 205 |
+| `ota1` | 4 | 34 | 57 |
+| `ota2` | 4 | 4 | 13 |
 
-One `mod` run of 341 clocks takes about 24 CPU minutes at tt, and signoff starts all 16 at once. One `cal`
-run of 88 clocks takes about 10 CPU minutes (the clock generator sets the count of time points and the 308
-comparator transistors the cost of each, see `doc/notes/simulation.md`), and the locked rows ask for 40 (ten
-mismatch samples at four corners). Both together do not fit the 120 minutes that CI has on 8 cores, so each
-`cal` run is cut at 4 minutes (`minutes` of the bench in `signoff/cresmo.toml`) and its rows stand in
-`signoff/pending` until the bench is made cheaper. `make cal` lifts that time-out.
+A `cal` run took 6.2 minutes on average and 7.8 at the longest, against the 4 minutes that the plan allows a
+run of the extracted quantizer. The bench no longer runs the clock generator and leaves out the sweep before
+trim, but the drawn comparator carries about 100 fF on each integration node and 445 extracted capacitors,
+and 42 of its 70 clocks are the calibration itself. Merging the comparator's parallel trim capacitors into
+one instance each halved its cost (`doc/notes/simulation.md`). An `int1` run took up to 3.8 minutes against
+1.5, because its steps now wait 16 clocks for the common-mode feedback to settle. A `mod` run of the same
+cells took 15 CPU minutes at tt in a `signoff sim` run outside CI (61 CPU minutes for its four runs), inside
+the 20 that the plan allows. The whole check stays inside 80 minutes, but the specification's aim of 30
+minutes is not reachable with 16 whole-circuit runs and 40 sampled quantizer runs.
 
 ## Use
 

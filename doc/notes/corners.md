@@ -38,6 +38,5 @@ devices with fast passives, is the weakest for the first amplifier's holding loo
 the lowest gain at full swing, because the p cascode of `ota1` runs close to the edge of saturation at the
 high output there, as it does at ss_hot.
 
-The crossed runs of `ota1`, `ota2` and `int1` came from the amplifiers of that day, and `trim` and `decision`
-from the drawn comparator with its parallel trim capacitors merged as in every bench. The `cal` and `mod`
-benches were not run at the crossings.
+The crossed runs came from the cells of the landing (`make crossed`, 2026-12-20). The `cal` and `mod` benches
+were not run at the crossings.

@@ -6,7 +6,7 @@ The comparator and the ladder are drawn by Magic Tcl scripts in `layout/`, run i
 
 | Cell | Size (um) | Area (um2) | Devices after merging |
 |---|---|---|---|
-| `comparator` | 38.36 x 106.78 | 4,096 | 79 |
+| `comparator` | 38.36 x 108.78 | 4,173 | 79 |
 | `ladder` | 137.60 x 84.40 | 11,613 | 82 |
 
 ### Comparator
@@ -108,3 +108,7 @@ The ladder's capacitors stood 0.84 um from the metal3 of the neighbouring capaci
 ### Contact enclosure
 
 A Magic contact holds only the cut and its least enclosure, so vias painted alone failed the one-direction enclosure rules. Every via is drawn with pads of both metals around it.
+
+## Wider precharge on fa and fb
+
+The precharge devices of fa and fb are 3/0.15 um instead of 1/0.15 um, for the reason given in the quantizer notes (decisions that moved the adder output). Row 5 grew by the two wider fingers and the cell is now 38.36 x 108.78 um. `signoff run signoff/quantizer.toml --only drc,lvs` passed with it on 2026-12-20. The table above gives the new size; the wiring figures of the section before were not taken again.

@@ -99,8 +99,18 @@ The drawn cell gave the following figures on its merged extraction (`signoff sim
 | ss_hot | 34.5 | 2.29 | +0.75 | 2.41 | 19 s |
 | ff_hot | 44.0 | 2.92 | +0.74 | 1.55 | 21 s |
 
-The step ratio from ff_hot to ss_cold is 1.47. The shift to 00000 is 16 codes and the shift to 11111 is 15, and their step per code agrees within 3 % at every corner (1.97 and 2.00 mV at ss_cold, 2.91 and 2.93 mV at ff_hot), so the top bit keeps its weight. A copy of the deck with code 01111 in place of 00000 flipped 1.5 mV below code 10000 at ss_cold, 2.0 mV at tt and ss_hot and 2.5 mV at ff_hot, on the 0.5 mV grid of the staircase, so the codes stay monotonic across the top bit. At ff_hot half a step is 1.46 mV, which leaves 0.54 mV of the 2 mV limit for the shift between calibration and use. The `cal` deck with mismatch has not been run on this cell.
+The step ratio from ff_hot to ss_cold is 1.47. The shift to 00000 is 16 codes and the shift to 11111 is 15, and their step per code agrees within 3 % at every corner (1.97 and 2.00 mV at ss_cold, 2.91 and 2.93 mV at ff_hot), so the top bit keeps its weight. A copy of the deck with code 01111 in place of 00000 flipped 1.5 mV below code 10000 at ss_cold, 2.0 mV at tt and ss_hot and 2.5 mV at ff_hot, on the 0.5 mV grid of the staircase, so the codes stay monotonic across the top bit. At ff_hot half a step is 1.46 mV, which leaves 0.54 mV of the 2 mV limit for the shift between calibration and use. In the CI run of d2469c0, with the wider precharge of the next section and ten mismatch samples at each corner, the worst residual was 1.83 mV at tt, 1.53 at ss_cold, 1.70 at ss_hot and 1.91 at ff_hot, with the comparator inputs 10 mV off their trimmed common mode. The aim of 1.6 mV is missed at tt, ss_hot and ff_hot.
 
 The decision time rose from 2.15 to 2.38 ns at ss_cold, because the wider units and the pfet capacitors add capacitance on fa and fb. It stays within the 3 ns limit with some margin.
 
 The sizes rely on the extracted wiring. On the schematic, which has no wire estimates, the same cell steps 3.42 mV at ss_cold and 4.42 mV at ff_hot (ratio 1.29, `signoff sim ... --schematic`, same day). The project's configuration simulates the extracted comparator, so the schematic figures are for comparison only.
+
+## Calibration bench on its own phases
+
+The `cal` bench holds the adder, the quantizer and `cal_ctrl`, with the adder's phases (`p1`, `p1b`, `p2d`, `p2db`) and `lat` from pulse sources through 50 ohm, at the clock generator's 50 % times at tt and with its edge times (`benches/cal_circuit.spice`). The `lat` edges are those of ss_hot, the slowest corner, so the decision time is never taken on an edge faster than the clock generator gives. `mod` runs the clock generator itself at every corner. The bench releases reset 5 ns after the first falling clock edge, calibrates for 42 clocks, and then applies a level of -9 mV, the decision pairs at +-2, 4, 6 and 8 mV and the sweep after trim, 70 clocks and 1,810 ns in all. The sweep before trim moved to `benches/cal_before.sp`, which `make cal` runs on the same mismatch draw, because no row needs it.
+
+The sweep after trim steps 0.4 mV near zero and 0.2 mV from 1.6 to 2.2 mV on both sides, and each comparator's residual is the end of its flip bracket farther from zero, so a residual is never read smaller than it may be. After calibration the input and the adder's other inputs move 11 mV up, which puts the comparator inputs 10 mV above the common mode they were trimmed at (`input_cm_mv`).
+
+## Decisions that moved the adder output
+
+On the drawn comparator at ss_cold, the adder output at the latch instant moved by up to 0.4 mV whenever one of the comparators changed its decision, so the sweep after trim was no longer ascending and the post script stopped. The same sweep on the schematic stepped evenly. The 1/0.15 um precharge devices of fa and fb could not bring the nodes back to vdd, now about 100 fF each with the wiring and the larger trim, before the adder's top plates were released, and the node left low by the last decision coupled into the input pair's gates. With 3/0.15 um precharge devices the sweep stepped evenly again (deviations below 0.03 mV) in a copy of the same run.
