@@ -99,7 +99,7 @@ The drawn cell gave the following figures on its merged extraction (`signoff sim
 | ss_hot | 34.5 | 2.29 | +0.75 | 2.41 | 19 s |
 | ff_hot | 44.0 | 2.92 | +0.74 | 1.55 | 21 s |
 
-The step ratio from ff_hot to ss_cold is 1.47. The shift to 00000 is 16 codes and the shift to 11111 is 15, and their step per code agrees within 3 % at every corner (1.97 and 2.00 mV at ss_cold, 2.91 and 2.93 mV at ff_hot), so the top bit keeps its weight. A copy of the deck with code 01111 in place of 00000 flipped 1.5 mV below code 10000 at ss_cold, 2.0 mV at tt and ss_hot and 2.5 mV at ff_hot, on the 0.5 mV grid of the staircase, so the codes stay monotonic across the top bit. At ff_hot half a step is 1.46 mV, which leaves 0.54 mV of the 2 mV limit for the shift between calibration and use. In the CI run of d2469c0, with the wider precharge of the next section and ten mismatch samples at each corner, the worst residual was 1.83 mV at tt, 1.53 at ss_cold, 1.70 at ss_hot and 1.91 at ff_hot, with the comparator inputs 10 mV off their trimmed common mode. The aim of 1.6 mV is missed at tt, ss_hot and ff_hot.
+The step ratio from ff_hot to ss_cold is 1.47. The shift to 00000 is 16 codes and the shift to 11111 is 15, and their step per code agrees within 3 % at every corner (1.97 and 2.00 mV at ss_cold, 2.91 and 2.93 mV at ff_hot), so the top bit keeps its weight. A copy of the deck with code 01111 in place of 00000 flipped 1.5 mV below code 10000 at ss_cold, 2.0 mV at tt and ss_hot and 2.5 mV at ff_hot, on the 0.5 mV grid of the staircase, so the codes stay monotonic across the top bit. At ff_hot half a step is 1.46 mV, which leaves 0.54 mV of the 2 mV limit for the shift between calibration and use. In the CI run of d2469c0, with the wider precharge of the section on decisions that moved the adder output, and ten mismatch samples at each corner, the worst residual was 1.83 mV at tt, 1.53 at ss_cold, 1.70 at ss_hot and 1.91 at ff_hot, with the comparator inputs 10 mV off their trimmed common mode. The aim of 1.6 mV is missed at tt, ss_hot and ff_hot.
 
 The decision time rose from 2.15 to 2.38 ns at ss_cold, because the wider units and the pfet capacitors add capacitance on fa and fb. It stays within the 3 ns limit with some margin.
 
