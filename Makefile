@@ -80,8 +80,8 @@ build/cosim/cal_ctrl_cosim.so: rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
 	  ../../rtl/cal_ctrl_cosim.v ../../rtl/cal_ctrl.sv
 	@test -s $@ || { echo "vlnggen wrote no library for $<" >&2; exit 1; }
 
-# the benches simulate Magic's extraction of the comparator with its parallel copies merged
-# into one instance each, which halves the cost of a quantizer run
+# the benches simulate Magic's extraction of the comparator with its parallel trim capacitors
+# and dummies merged into one instance each, which halves the cost of a quantizer run
 build/extracted/comparator.merged.spice: build/layout/comparator.gds build/spice/comparator.spice \
   scripts/merge_parallel.tcl lib/cresmo/netlist.tcl
 	signoff extract signoff/quantizer.toml comparator

@@ -38,13 +38,9 @@ proc cresmo::merge_parallel {text} {
     set index 0
     foreach line $lines {
         set fields [mos_fields $line]
-        if {$fields ne ""} {
-            lassign $fields name terminals model parameters
-            lassign $terminals drain gate source body
-            if {$drain ne $source} {
-                incr index
-                continue
-            }
+        lassign $fields name terminals model parameters
+        lassign $terminals drain gate source body
+        if {$fields ne "" && $drain eq $source} {
             set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
             set key [list $model $gate $body $drain \
                          [expr {double([dict get $parameters w])}] [expr {double([dict get $parameters l])}] \
