@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all netlist cosim test check cal mod crossed layout-draw extract layout
+.PHONY: all netlist cosim test check cal mod model mc plots crossed layout-draw extract layout
 
 all: netlist cosim layout-draw extract
 
@@ -29,6 +29,7 @@ layout: layout-draw
 
 test:
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # signoff exits 0 on OPEN, where every failure is pending
 check: all test
@@ -53,6 +54,37 @@ mod:
 	@options=$$($(corner_options)) || exit 2; \
 	$(MAKE) --no-print-directory all && \
 	signoff sim signoff/cresmo.toml mod $$options --out build/run/mod
+
+# the model bench at one corner without mismatch, then the model again at AMP from that run's parameters
+AMP ?= -6
+
+model:
+	@options=$$($(corner_options)) || exit 2; \
+	$(MAKE) --no-print-directory all && \
+	signoff sim signoff/cresmo.toml model $$options --samples 0 -j 1 --out build/run/model && \
+	tclsh scripts/model_amplitude.tcl build/run/model $(AMP) --png build/run/model/spectrum.png
+
+# calibration and the model over SEEDS mismatch samples at every corner, recorded in doc/mc
+SEEDS ?= 200
+MC_JOBS ?= 8
+
+mc: all
+	@mkdir -p build/run
+	cat signoff/cresmo.toml benches/cal_before.toml > build/run/cresmo.toml
+	@status=0; \
+	signoff sim build/run/cresmo.toml cal cal_before --samples $(SEEDS) -j $(MC_JOBS) --out build/run/mc_cal || status=1; \
+	signoff sim signoff/cresmo.toml model --samples $(SEEDS) -j $(MC_JOBS) --out build/run/mc_model || status=1; \
+	python3 scripts/mc_report.py build/run/mc_cal build/run/mc_model doc/mc --samples $(SEEDS) || status=1; \
+	exit $$status
+
+# the datasheet's trim transfer at tt and first-integrator step at ss_hot
+plots: all
+	@mkdir -p build/run doc/plots
+	cat signoff/cresmo.toml benches/trim_transfer.toml > build/run/plots_trim.toml
+	signoff sim build/run/plots_trim.toml trim_transfer --corner tt --samples 0 -j 1 --out build/run/plots_trim
+	python3 scripts/plot_datasheet.py trim build/run/plots_trim --png doc/plots/trim_transfer.png --table doc/plots/trim_transfer.txt
+	signoff sim signoff/cresmo.toml int1 --corner ss_hot --samples 0 -j 1 --out build/run/plots_int1
+	python3 scripts/plot_datasheet.py int1 build/run/plots_int1 --step 4 --png doc/plots/int1_step.png
 
 # each bench once at every crossed corner, one ngspice run at a time
 CROSSED := ff_hot_low,ss_cold_high,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high

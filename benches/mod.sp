@@ -57,7 +57,7 @@ adrive [cal_l done_l t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 
 .control
 set num_threads=1
-save d0 d1 d2 d3 cal xcore.qp xcore.qn vdd vrefp_src vrefn_src vcm_src vdd#branch vrefp#branch vrefn#branch vcm#branch
+save d0 d1 d2 d3 cal xcore.qp xcore.qn xcore.x1p xcore.x1n vdd vrefp_src vrefn_src vcm_src vdd#branch vrefp#branch vrefn#branch vcm#branch
 * rows one a clock, 0.1 ns before each falling edge of clk, where the comparators take the
 * adder's output and hold the previous decisions
 tran 25n @STOP@ 4.9n @MAX_STEP@
@@ -73,10 +73,12 @@ let dec2 = v(d2)
 let dec3 = v(d3)
 let calibrate = v(cal)
 let adder_cm = (v(xcore.qp) + v(xcore.qn)) / 2
-linearize dec0 dec1 dec2 dec3 calibrate adder_cm energy_vdd energy_vrefp energy_vrefn energy_vcm
+let adder_dm = v(xcore.qp) - v(xcore.qn)
+let x1 = v(xcore.x1p) - v(xcore.x1n)
+linearize dec0 dec1 dec2 dec3 calibrate adder_cm adder_dm x1 energy_vdd energy_vrefp energy_vrefn energy_vcm
 set wr_singlescale
 set wr_vecnames
-wrdata @TABLE@ dec0 dec1 dec2 dec3 calibrate adder_cm energy_vdd energy_vrefp energy_vrefn energy_vcm
+wrdata @TABLE@ dec0 dec1 dec2 dec3 calibrate adder_cm adder_dm x1 energy_vdd energy_vrefp energy_vrefn energy_vcm
 rusage totaltime tranpoints
 .endc
 

@@ -6,7 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
@@ -162,6 +162,10 @@ foreach {name level} $inputs {
     }
     set mean [cresmo::sinc2_mean $levels $start $window_clocks]
     cresmo::figure mean_$name $mean
+    set means($name) $mean
+    set last [expr {$start + $window_clocks - 1}]
+    set window_x1($name) [lrange [dict get $table x1] $start $last]
+    set window_q($name) [lrange [dict get $table adder_dm] $start $last]
     lappend errors [expr {100.0 * abs($mean - $level)}]
 
     set times [dict get $table time]
@@ -179,7 +183,54 @@ foreach {name level} $inputs {
     lappend powers [expr {$power * 1e3}]
 }
 
+# the model at the same dc inputs, window and start-up, its blocks run at this corner
+set model_clocks [expr {$startup_clocks + $window_clocks}]
+set seed 1
+if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
+    set seed $env(SIGNOFF_SEED)
+}
+if {[catch {
+    set blocks [cresmo::block_parameters $dir $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
+    set parameters_path [file join $dir model_parameters.txt]
+    cresmo::write_parameters $parameters_path [cresmo::model_parameters $blocks $env(SIGNOFF_TEMP)]
+    set image [cresmo::build_model $root $dir]
+    foreach {name level} $inputs {
+        set model($name) [cresmo::run_model $image $parameters_path [file join $dir model_$name.txt] \
+            [dict create clocks $model_clocks seed $seed dc $level]]
+    }
+} message]} {
+    fail $message
+}
+set model_errors {}
+foreach {name level} $inputs {
+    set mean [cresmo::sinc2_mean [dict get $model($name) level] $startup_clocks $window_clocks]
+    cresmo::figure model_mean_$name $mean
+    lappend model_errors [expr {100.0 * abs($mean - $means($name))}]
+}
+
+# rms of x1 and of the adder output over the window at +0.35 FS, model against transistors; the
+# model's rms is taken over eight noise seeds, because one 256-clock window alone spreads by about 9 %
+set model_x1 {}
+set model_q {}
+if {[catch {
+    for {set draw 0} {$draw < 8} {incr draw} {
+        set table [cresmo::run_model $image $parameters_path [file join $dir model_0p35_$draw.txt] \
+            [dict create clocks $model_clocks seed [expr {$seed + 1000 * $draw}] dc 0.35]]
+        lappend model_x1 {*}[lrange [dict get $table x1] $startup_clocks end]
+        lappend model_q {*}[lrange [dict get $table q] $startup_clocks end]
+    }
+} message]} {
+    fail $message
+}
+set x1_error [expr {100.0 * ([cresmo::rms $model_x1] / [cresmo::rms $window_x1(0p35)] - 1)}]
+set q_error [expr {100.0 * ([cresmo::rms $model_q] / [cresmo::rms $window_q(0p35)] - 1)}]
+cresmo::figure x1_rms_mv [expr {1e3 * [cresmo::rms $window_x1(0p35)]}]
+cresmo::figure q_rms_mv [expr {1e3 * [cresmo::rms $window_q(0p35)]}]
+
 cresmo::figure dc_error_pct [cresmo::worst $errors]
+cresmo::figure model_error_pct [cresmo::worst $model_errors]
+cresmo::figure model_x1_rms_error_pct $x1_error
+cresmo::figure model_q_rms_error_pct $q_error
 cresmo::figure power_mw [cresmo::worst $powers]
 cresmo::figure adder_cm_mv [cresmo::worst $cm_conversion]
 cresmo::figure adder_cm_mean_mv [cresmo::worst $cm_mean]

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by three reviewers who had only the specification, the plan and the
 locked limits. Each finding below was shown with a failing case, and the plan was fixed before any block was
 drawn. A second reading of the plan added R1 to R3, and a reading of the netlists of the first landed design,
-with probes at the four corners on the schematic, added R4 to R11. The last column names the bench or run
+with probes at the four corners on the schematic, added R4 to R11. W1 to W5 were found in the plan of the
+work that followed, before it started. The last column names the bench or run
 that now covers the finding, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -49,7 +50,8 @@ that now covers the finding, or says plainly that nothing covers it yet.
        comparator beyond the trim range.
      - serious
      - Every input device of both pairs has W.L of at least 3 um\ :sup:`2`.
-     - ``make cal`` prints each comparator's offset before trim; the 200-seed sweep is not built yet.
+     - ``make cal`` prints each comparator's offset before trim; ``make mc`` records the count outside
+       +-25 mV (``doc/mc/``), so far at fewer seeds than 200.
    * - DR6
      - The offset-binary code spans -16 to +15 steps, so a 1.6 mV step reaches only +24 mV.
      - minor
@@ -183,3 +185,39 @@ that now covers the finding, or says plainly that nothing covers it yet.
        keeps no reset: every bench starts from a supply ramp, and the first latch clock sets it four clocks
        before ``cal_ctrl`` reads a decision. No bench runs an operating point of the quantizer.
      - ``int1`` and ``mod`` with the clock generator; extracted cells in ``cal``, ``trim`` and ``mod``.
+   * - W1
+     - A sinc2 mean of a stable loop equals its DC input whatever its gains, settling or offsets (OTA gains of
+       10, coefficients 3 % low or thresholds moved 0.05 FS read within 0.002 % FS at +0.35 FS), so
+       ``model_agreement`` cannot catch a wrong model.
+     - serious
+     - The same ``mod`` runs also compare what the parameters move: the rms of x1 and of the adder output over
+       the window at +0.35 FS, model against transistors.
+     - ``mod``: project rows ``model_x1_rms`` and ``model_q_rms`` (within 20 %) at every corner.
+   * - W2
+     - The model cannot run ``cal`` within its budget, and residuals drawn within half a trim step are
+       optimistic (1.72 mV measured against a half step of 1.30 mV at tt).
+     - serious
+     - The model draws the four residual offsets within +-2.0 mV from the sample's seed, the bound that
+       ``residual_offset`` holds, and says that they are a bound.
+     - ``model`` bench; its time a run is in the README's verification table.
+   * - W3
+     - ``cal`` measured the residual with every input at VCM, while conversion sits up to 10 mV away, and the
+       trim's strength follows the input pairs' overdrive. The flip point was read to +-0.2 mV.
+     - serious
+     - The sweep after trim and the decision pairs run 10 mV off the trimmed common mode, and the end of the
+       flip bracket farther from zero is reported.
+     - ``cal`` at every corner and sample (``input_cm_mv`` printed).
+   * - W4
+     - A ``layout`` key puts the extracted cells into ``mod`` and ``trim`` too, and ``make layout`` reruns
+       ``make cal``, so the check would reach 81 to 85 minutes before extraction.
+     - serious
+     - Budgets are set on extracted netlists, CI's build only draws and extracts, and the check is held to 80
+       minutes before the model and 100 after it.
+     - ``.ci/run`` timing, the README's verification table.
+   * - W5
+     - A layout fault whose build is ``make layout`` fails in the build, LVS drops shorted dummies, and a kind
+       analog configuration refuses one without tt and two extremes.
+     - serious
+     - The layout fault builds with ``make layout-draw`` and must fail ``lvs`` on a missing via, the quantizer
+       configuration carries the four locked corners, and the crossed corners run from ``make crossed``.
+     - the layout ``[[fault]]`` of ``signoff/quantizer.toml``; ``doc/notes/corners.md``.

@@ -125,13 +125,28 @@ comparator and the ladder's tap ratio on the extracted cells), and then `make ca
 1.62 V, slow and cold at 1.98 V, fast and cold at 1.62 V, and the slow and fast corners with the passives
 at the other extreme). The figures are in `doc/notes/corners.md`.
 
+`make model AMP=-6 CORNER=tt` runs the `model` bench at one corner without mismatch (the block decks, then
+the real-number model for 65,536 clocks at -6 dBFS), and then the model again at the amplitude `AMP` from that
+run's parameters. It prints the SNDR in 200 kHz, the signal level and the five largest in-band tones, and
+writes the spectrum to `build/run/model/spectrum.png`.
+
+`make mc SEEDS=200` runs `cal`, the sweep before trim and the model over that many mismatch samples at the four
+corners, and writes `doc/mc/README.md` with the distributions of residual offset, offset before trim,
+decision time and SNDR and the yield against each row, failures included (`scripts/mc_report.py`).
+
+`make plots` reruns the trim transfer of one comparator over all 32 codes at tt and the first integrator's
+step at ss_hot, and redraws their plots in `doc/plots/`. The spectrum, SNDR against amplitude and residual
+offset plots are drawn by `scripts/plot_datasheet.py` from the runs that the datasheet names.
+
 ## Tools
 
-The project needs ngspice, xschem, Verilator, Magic, netgen, KLayout, Tcl with tcltest, and the SKY130 kit
-under `$PDK_ROOT`. Its sign-off is the `signoff` command, which runs the benches of `signoff/cresmo.toml` at
-every corner and holds each figure to the limits in `signoff/cresmo.limits.toml`, and checks the drawn cells
-of `signoff/quantizer.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
-SIGNOFF OPEN has every failure on the list in `signoff/pending`, each with its reason.
+The project needs ngspice, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`), Tcl with tcltest, Python 3 with numpy, and the SKY130 kit under
+`$PDK_ROOT`. The plots need matplotlib, which CI does not install. Its sign-off is the `signoff` command, which
+runs the benches of `signoff/cresmo.toml` at every corner and holds each figure to the limits in
+`signoff/cresmo.limits.toml`, and checks the drawn cells of `signoff/quantizer.toml`. Only a run whose last
+line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in
+`signoff/pending`, each with its reason.
 
 ## Layout of the repository
 
@@ -141,9 +156,11 @@ SIGNOFF OPEN has every failure on the list in `signoff/pending`, each with its r
 | `spice/` | the levels above the leaves: `integrator1`, `integrator2`, `quantizer`, `cresmo_core` |
 | `layout/` | Magic scripts that draw `comparator` and `ladder` |
 | `rtl/` | the calibration logic `cal_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice decks and their Tcl measurement scripts |
+| `model/` | the real-number model of the loop |
+| `flow/` | the stock OpenROAD flow of `cal_ctrl` on sky130hd: configuration, constraints and the script that runs it |
+| `benches/` | ngspice decks and their Tcl measurement scripts, the model's block decks (`benches/model/`) and the logic testbenches (`benches/logic/`) |
 | `lib/cresmo/` | the Tcl measurement package (tables, crossings, settling, sinc2 mean, flip points, netlist merge) |
-| `scripts/` | the corner check of the make targets, the timing summary, the netlist merge and the layout plot |
-| `tests/` | tcltest tests of the measurement package, and planted faults in `tests/faults/` |
+| `scripts/` | the corner check of the make targets, the timing summary, the netlist merge, the SNDR estimator, the sweep report and the plots |
+| `tests/` | tcltest and unittest tests of the measurement code, the synthetic streams and cases they read (`tests/cases/`), and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the layout plot, and notes on each design failure met (`doc/notes/`) |
+| `doc/` | the datasheet and its plots, the design review, the sweep record (`doc/mc/`), and notes on each design failure met (`doc/notes/`) |
