@@ -187,7 +187,7 @@ Plots
 
 .. figure:: plots/model_spectrum.png
 
-   Output spectrum at -6 dBFS, 50.7 kHz, 65,536 clocks, model at tt without mismatch (``make model CORNER=tt AMP=-6``, @MODELRUN@).
+   Output spectrum at -6 dBFS, 50.7 kHz, 65,536 clocks, model at tt without mismatch (``make model CORNER=tt AMP=-6`` on 2026-12-21, SNDR 86.5 dB).
 
 .. figure:: plots/sndr_amplitude.png
 

@@ -31,7 +31,7 @@ module cresmo_model;
     real gain_u, gain_x1, gain_x2;
     real threshold [4];
     real offset [4];
-    real step_error, tracking_error;
+    real step_error;
     real ota1_gain_db, ota1_swing_db, ota2_gain_db, ota2_swing_db;
     real input_sigma, int2_sigma, adder_sigma;
 
@@ -126,9 +126,10 @@ module cresmo_model;
         gain_u = get("adder_gain_u");
         gain_x1 = get("adder_gain_x1");
         gain_x2 = get("adder_gain_x2");
-        tracking_error = get("int1_tracking_error");
-        // the int1 step (+1/2 FS in, level -1/2) carries half its tracking error in its step error
-        step_error = get("int1_step_error") - tracking_error / 2.0;
+        // the int1 step is taken against the source, so its error holds the input tracking error too,
+        // and it scales the whole charge: on the input alone it would move the DC means, which the
+        // transistors do not show
+        step_error = get("int1_step_error");
         ota1_gain_db = get("ota1_gain_db");
         ota1_swing_db = get("ota1_gain_swing_db");
         ota2_gain_db = get("ota2_gain_db");
@@ -172,7 +173,7 @@ module cresmo_model;
             end
 
             // integrators
-            sampled = u * (1.0 + tracking_error) + input_sigma * gauss();
+            sampled = u + input_sigma * gauss();
             x1_next = integrate(x1, c_dac_total / c_i1,
                                 inverse_gain(ota1_gain_db, ota1_swing_db, x1),
                                 (1.0 + step_error) * (sampled - reference * level));

@@ -142,7 +142,7 @@ offset plots are drawn by `scripts/plot_datasheet.py` from the runs that the dat
 
 The project needs ngspice, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and
 OpenROAD-flow-scripts (`$FLOW_HOME`), Tcl with tcltest, Python 3 with numpy, and the SKY130 kit under
-`$PDK_ROOT`. The plots need matplotlib, which CI does not install. Its sign-off is the `signoff` command, which
+`$PDK_ROOT`. The plots need matplotlib, which `.ci/run` installs from PyPI where it is missing, as it does numpy. Its sign-off is the `signoff` command, which
 runs the benches of `signoff/cresmo.toml` at every corner and holds each figure to the limits in
 `signoff/cresmo.limits.toml`, and checks the drawn cells of `signoff/quantizer.toml`. Only a run whose last
 line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in

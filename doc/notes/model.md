@@ -16,13 +16,13 @@ writes one row a clock (`level x1 x2 q u`). The `model` bench runs it for 512 + 
 | thresholds | -/+ tap_outer (vrefp - vrefn) and -/+ tap_inner (vrefp - vrefn), comparators d0 to d3 | ladder taps of the `caps` deck |
 | decisions | d_k = q + offset_k > threshold_k | offsets drawn within +-2.0 mV |
 | DAC level | v = sum of +-C_k over the sum of C_k | four `dac_unit` instances of the `caps` deck |
-| x1 | integrator with charge ratio sum(C_k)/Ci1, gain A1(x1), input u (1 + tracking error) - (vrefp - vrefn) v, scaled by 1 + settling error | `caps`, `ota`, `int1` decks |
+| x1 | integrator with charge ratio sum(C_k)/Ci1, gain A1(x1), input u - (vrefp - vrefn) v, scaled by 1 + step error | `caps`, `ota`, `int1` decks |
 | x2 | integrator with charge ratio Cs2/Ci2, gain A2(x2), input x1 | `caps`, `ota` decks |
 
 A finite-gain integrator is `x <- x (1 - r/A) + r in / (1 + (1 + r)/A)` with charge ratio r. The gain falls
 with swing as `1/A = 1/A0 + (1/As - 1/A0) (x / 0.4 V)^2`, where A0 and As are the open-loop gains at rest and at
-+-0.2 V a side. The settling error is the `int1` step's error less half its tracking error, because that step
-(+1/2 FS in, level -1/2) holds half its input in its step.
++-0.2 V a side. The step error of the `int1` deck is taken against the source input, so it holds that step's
+input tracking error as well, and the model scales the whole charge of the first integrator by it.
 
 Noise is drawn each clock from a seeded generator: kT/C at the first integrator's input (4kT over the DAC's
 capacitance a side, both sides and both phases) plus `ota1` noise, the second integrator's kT/C (4kT/Cs2) at
@@ -36,17 +36,38 @@ The integrators never clip, so SNDR above about -3 dBFS reads high. Slewing, sig
 injection, reference noise and the comparators' own decision noise and metastability are not modelled. The
 residual offsets are a bound, not the offsets that `cal` leaves at the same sample. Under mismatch the `int1`
 step also carries the first integrator's offset (about 2.4 mV on x1 in one sample at tt), which the model
-takes as part of the settling error.
+takes as part of the step error.
+
+## Tracking error on the input alone
+
+The first version of the model also scaled the input alone by the `int1` deck's tracking error (-0.07 % at
+tt, -2.5 % at ss_cold). That moved the model's DC means by as much: at ss_hot the model read -0.4948 for an
+input of -0.5 FS, where the transistors read -0.5006, so `model_error_pct` was 0.64 %. A stable loop returns
+the charge that its DAC balances, and the transistors' means show no input-only gain error beyond 0.12 % FS
+at any corner. The tracking error that the deck reads is the shortfall after a change from the reference to
+the input in one phi1, which the step error already holds, so the model now applies the step error to the
+whole charge and leaves the tracking error out. `model_error_pct` at ss_hot fell to 0.12 %.
 
 ## Agreement with the transistors
 
-The sinc2 means of model and transistors agree within 0.1 % FS at tt, which says little, because a stable
-loop returns its DC input whatever its parameters. The rms of x1 and of q over the 256-clock window at
-+0.35 FS are compared as well. In a rerun of the model stage of `benches/mod.tcl` on the tables of `signoff
-sim signoff/cresmo.toml mod --corner tt`, before the settling error was corrected for tracking, the model's x1
-rms was 10.8 % above the transistors' (77.5 against 69.9 mV) and its q rms 10.1 % below (37.3 against
-41.5 mV). Most of the q difference is its mean: 27.4 mV in the model and 34.0 mV on transistors, so the
-transistor loop sits about 6 mV further from the inner threshold. That matches a shift of the effective
-thresholds in conversion, where the comparator common mode lies about 9 mV below `vcm` (R7), and the model
-does not hold it. Over eight noise seeds the model's x1 rms alone spread from 74.6 to 88.7 mV, so a 256-clock
-window cannot resolve much better than 10 %. The rows `model_x1_rms` and `model_q_rms` hold both within 20 %.
+The sinc2 means of model and transistors agree within 0.13 % FS, which says little, because a stable loop
+returns its DC input whatever its parameters. The rms of x1 and of q over the 256-clock window at +0.35 FS are
+compared as well, the model's over eight noise seeds, because one 256-clock window alone spread from 74.6 to
+88.7 mV in x1 over eight seeds at tt. The figures below come from rerunning the model stage of
+`benches/mod.tcl` on the tables of `signoff sim signoff/cresmo.toml mod` at each corner, with the model as
+committed.
+
+| Corner | model_error_pct | model_x1_rms_error_pct | model_q_rms_error_pct | x1 rms, transistors (mV) | q rms, transistors (mV) |
+|---|---|---|---|---|---|
+| tt | 0.067 | +10.9 | -9.9 | 69.9 | 41.5 |
+| ss_cold | 0.049 | +1.5 | -15.5 | 75.4 | 44.1 |
+| ss_hot | 0.122 | +1.3 | +2.2 | 76.9 | 37.3 |
+| ff_hot | 0.113 | +9.1 | -6.4 | 71.3 | 40.1 |
+
+At tt most of the q difference is its mean, 27.4 mV in the model and 34.0 mV on transistors, so the
+transistor loop sits about 6 mV further above the inner threshold. Without noise and offsets, a model whose
+thresholds were all 6 mV wider read a q mean of 33.2 mV and a q rms of 42.5 mV, close to the transistors,
+but still an x1 rms 15 % above theirs, so the wider thresholds explain q and not x1. The common mode at the
+comparator inputs lies about 9 mV below `vcm` in conversion at tt (R7), which the model does not hold. The
+cause of the x1 difference has not been traced. The rows `model_x1_rms` and `model_q_rms` hold both within
+20 %, which the q rms meets with the least margin at ss_cold.
