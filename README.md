@@ -26,16 +26,23 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone of commit d2469c0 on 2026-12-20 (`signoff run
-signoff/cresmo.toml` and `signoff run signoff/quantizer.toml`, with an empty HOME). The comparator and the
-ladder are the drawn cells, extracted; every other block is a schematic. Each row is the specification's,
-except `trim_range`, which is the project's own. The worst column names the corner and, for the sampled rows,
-the worst of ten mismatch samples.
+The figures below are from `.ci/run` in a clean clone of commit f31f1b7 on 2026-12-21 (`signoff run
+signoff/cresmo.toml` and `signoff run signoff/quantizer.toml`, with an empty HOME and the locked limits
+beside it). The comparator and the ladder are the drawn cells, extracted; every other block is a schematic.
+The model's parameters come from block runs at the same corner and sample. Each row is the specification's,
+except `trim_range`, `sndr_nominal`, `model_x1_rms` and `model_q_rms`, which are the project's own. The worst
+column names the corner and, for the sampled rows, the worst of ten mismatch samples.
 
 | Row | Limit | tt | Worst | Unit | Status |
 |---|---|---|---|---|---|
+| SNDR in 200 kHz at -6 dBFS, model, ten samples (`sndr`) | at least 72 | 85.45 (median) | 83.92 (ss_hot) | dB | met |
+| the same, stretch (`sndr_stretch`) | at least 76 | 85.45 (median) | 83.92 (ss_hot) | dB | met |
+| the same without mismatch (`sndr_nominal`) | at least 72 | 86.50 | | dB | met |
 | whole modulator, sinc2 mean of DC inputs -0.5, 0, +0.35, +0.5 FS, worst error (`mod_typical`) | at most 1 | 0.064 | | % FS | met |
 | the same at every corner (`mod_corners`) | at most 1 | 0.064 | 0.119 (ss_hot) | % FS | met |
+| model against transistors, same means (`model_agreement`) | at most 1 | 0.067 | 0.122 (ss_hot) | % FS | met |
+| model against transistors, rms of x1 at +0.35 FS (`model_x1_rms`) | within 20 | +11.3 | +11.3 (tt) | % | met |
+| model against transistors, rms of the adder output (`model_q_rms`) | within 20 | -9.7 | -15.5 (ss_cold) | % | met |
 | total power during conversion (`power`) | at most 7.5 | 7.34 | | mW | met |
 | first integrator to 0.2 % after a full-scale DAC step (`int1_settling`) | at most 10 | 7.90 | 9.74 (ss_hot) | ns | met |
 | ota1 differential loop margin, worst network | at least 60 | 80.2 | 68.1 (ss_cold) | deg | met |
@@ -47,6 +54,11 @@ the worst of ten mismatch samples.
 | the same, stretch (`residual_offset_stretch`) | at most 1 | 1.83 | 1.91 (ff_hot) | mV | missed, printed |
 | reset release to calibration done (`cal_clocks`) | at most 128 | 42 | 42 | clocks | met |
 | decision time at 5 mV overdrive, trimmed (`decision_time`) | at most 3 | 1.88 | 2.50 (ss_hot) | ns | met |
+| failed checks of the calibration logic's testbench (`logic_bench`) | 0 | 0 (183 checks) | | count | met |
+| outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | | count | met |
+| routing violations of `cal_ctrl`, stock flow (`flow_route`) | 0 | 0 | | count | met |
+| worst setup slack, slow and fast Liberty, 5 % derate (`flow_setup`) | at least 0 | 6.85 (slow) | | ns | met |
+| worst hold slack, the same (`flow_hold`) | at least 0 | 0.21 (fast) | | ns | met |
 
 The residual offset is read with the comparator inputs 10 mV above the common mode they were trimmed at, and
 as the end of each comparator's flip bracket farther from zero (`doc/notes/quant.md`). Its worst per corner is
@@ -67,34 +79,54 @@ mode of calibration, which covers the shift of the means but not the worst clock
 rules, an LVS match for both cells, a decision time of one comparator at 5 mV overdrive of at most 2.45 ns
 (ss_hot, row `decision_time` of that configuration) and a tap ratio of 0.025641 (2/78 within 1 %) at tt, ss_cold, ss_hot
 and ff_hot, and the planted layout fault caught. The crossed corners beyond the locked four were run outside
-CI, and every figure held its limit there (`doc/notes/corners.md`). What is not built yet is listed, with its
-reason, in `signoff/pending`: the model and its SNDR, the logic bench and flow, the 200-seed sweep, two
-planted faults and the datasheet.
+CI, and every figure held its limit there (`doc/notes/corners.md`).
+
+The model's SNDR at -6 dBFS, worst of ten mismatch samples, was 84.52 dB at tt, 84.76 at ss_cold, 83.92 at
+ss_hot and 84.46 at ff_hot, and 86.50 dB at tt without mismatch (`model` bench, same run). Its in-band noise
+is about -92 dBFS, set by kT/C and the estimate of `ota1` noise, and its largest in-band tone lies near
+-105 dBFS. The model leaves out clipping, slewing, reference noise and the comparators' decision noise, and
+draws the residual offsets within the 2 mV bound (`doc/notes/model.md`). Against the transistors at +0.35 FS,
+the model's rms of x1 lay 1.0 to 11.3 % above and its rms of the adder output 15.5 % below (ss_cold) to
+2.4 % above, and the sinc2 means agreed within 0.12 % FS. The four planted faults (the first integrator's
+switches, one Ca1 unit of the adder, an open via in the trim, and a majority threshold one vote low) were
+each caught by their rows. `make mc` has been run at three seeds, not 200, its model part again with the same command after the
+model's last change (`doc/mc/README.md`, and `signoff/pending` for the reason): every sample met every binding row, and no comparator lay outside the trim
+range before trim.
 
 ## Verification time
 
-The same `.ci/run` took 4,091 s (68 minutes) for `make check` on 8 cores. `.ci/run` prints the wall time of
-each bench run from its run folder. With every core busy, a run's wall time is close to its CPU time for the single-thread
-decks, while the 16 `mod` runs (four ngspice runs each for four corners) share the cores two to one.
+The same `.ci/run` took 5,318 s (89 minutes) for `make check` on 8 cores, inside the 100 minutes set for the
+check with the model and inside CI's 120, but far from the specification's aim of 30. `.ci/run` prints the
+wall time of each bench run from its run folder. With every core busy, a run's wall time is close to its CPU
+time for the single-thread decks, while the 16 `mod` runs (four ngspice runs each for four corners) and the
+`model` runs beside them share the cores about two to one.
 
-| Bench | Runs | Longest (s) | Total (s) |
-|---|---|---|---|
-| `cal` | 40 (ten samples at four corners) | 468 | 14,931 |
-| `mod` | 4 corners, four ngspice runs each | 2,054 | 7,417 |
-| `int1` | 4 | 225 | 781 |
-| `trim` | 4 | 62 | 205 |
-| `ota1` | 4 | 34 | 57 |
-| `ota2` | 4 | 4 | 13 |
+| Bench | Runs | Longest (s) | Total (s) | Budget a run |
+|---|---|---|---|---|
+| `cal` | 40 (ten samples at four corners) | 463 | 16,835 | 4 minutes (missed) |
+| `mod` | 4 corners, four ngspice runs each, with the model's block decks | 2,564 | 9,363 | 20 CPU minutes |
+| `model` | 41 (ten samples at four corners, and `sndr_nominal` at tt) | 319 | 4,023 | about 2 minutes |
+| `int1` | 4 | 290 | 1,022 | 1.5 minutes (missed) |
+| `flow` | 1 | 417 | 417 | 10 minutes |
+| `trim` | 4 | 86 | 277 | 1.5 minutes |
+| `ota1` | 4 | 47 | 74 | 1.5 minutes |
+| `ota2` | 4 | 4 | 13 | 1.5 minutes |
+| `logic` | 1 | below 1 | 0 | 10 minutes |
 
-A `cal` run took 6.2 minutes on average and 7.8 at the longest, against the 4 minutes that the plan allows a
+The planted faults took 143 s for the three of `signoff/cresmo.toml` and 4 s for the layout fault. A `model`
+run took 98 s on average in this run, and 78 s (77.7 s of CPU) at tt in a `signoff sim` run outside CI
+before the rest of the model's work was built. About 75 s of it are the four block decks (the `int1` step
+after ten clocks of start-up alone is about 50 s), and the model's 66,048 clocks in Icarus and the estimator
+take about 8 s.
+
+A `cal` run took 7.0 minutes on average and 7.7 at the longest, against the 4 minutes that the plan allows a
 run of the extracted quantizer. The bench no longer runs the clock generator and leaves out the sweep before
 trim, but the drawn comparator carries about 100 fF on each integration node and 445 extracted capacitors,
 and 42 of its 70 clocks are the calibration itself. Merging the comparator's parallel trim capacitors into
-one instance each halved its cost (`doc/notes/simulation.md`). An `int1` run took up to 3.8 minutes against
-1.5, because its steps now wait 16 clocks for the common-mode feedback to settle. A `mod` run of the same
-cells took 15 CPU minutes at tt in a `signoff sim` run outside CI (61 CPU minutes for its four runs), inside
-the 20 that the plan allows. The whole check stays inside 80 minutes, but the specification's aim of 30
-minutes is not reachable with 16 whole-circuit runs and 40 sampled quantizer runs.
+one instance each halved its cost (`doc/notes/simulation.md`). An `int1` run took up to 4.8 minutes against
+1.5, because its steps wait 16 clocks for the common-mode feedback to settle. A `mod` run of the same cells
+took 15 CPU minutes at tt in a `signoff sim` run outside CI (61 CPU minutes for its four runs), inside the 20
+that the plan allows.
 
 ## Use
 

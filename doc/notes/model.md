@@ -53,16 +53,15 @@ whole charge and leaves the tracking error out. `model_error_pct` at ss_hot fell
 The sinc2 means of model and transistors agree within 0.13 % FS, which says little, because a stable loop
 returns its DC input whatever its parameters. The rms of x1 and of q over the 256-clock window at +0.35 FS are
 compared as well, the model's over eight noise seeds, because one 256-clock window alone spread from 74.6 to
-88.7 mV in x1 over eight seeds at tt. The figures below come from rerunning the model stage of
-`benches/mod.tcl` on the tables of `signoff sim signoff/cresmo.toml mod` at each corner, with the model as
-committed.
+88.7 mV in x1 over eight seeds at tt. The figures below are from the `mod` bench of `.ci/run` of commit
+f31f1b7.
 
 | Corner | model_error_pct | model_x1_rms_error_pct | model_q_rms_error_pct | x1 rms, transistors (mV) | q rms, transistors (mV) |
 |---|---|---|---|---|---|
-| tt | 0.067 | +10.9 | -9.9 | 69.9 | 41.5 |
-| ss_cold | 0.049 | +1.5 | -15.5 | 75.4 | 44.1 |
-| ss_hot | 0.122 | +1.3 | +2.2 | 76.9 | 37.3 |
-| ff_hot | 0.113 | +9.1 | -6.4 | 71.3 | 40.1 |
+| tt | 0.067 | +11.3 | -9.7 | 69.9 | 41.5 |
+| ss_cold | 0.049 | +1.2 | -15.5 | 75.4 | 44.1 |
+| ss_hot | 0.122 | +1.0 | +2.4 | 76.9 | 37.3 |
+| ff_hot | 0.110 | +8.9 | -6.4 | 71.3 | 40.1 |
 
 At tt most of the q difference is its mean, 27.4 mV in the model and 34.0 mV on transistors, so the
 transistor loop sits about 6 mV further above the inner threshold. Without noise and offsets, a model whose
