@@ -185,10 +185,7 @@ foreach {name level} $inputs {
 
 # the model at the same dc inputs, window and start-up, its blocks run at this corner
 set model_clocks [expr {$startup_clocks + $window_clocks}]
-set seed 1
-if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
-    set seed $env(SIGNOFF_SEED)
-}
+set seed [cresmo::model_seed]
 if {[catch {
     set blocks [cresmo::block_parameters $dir $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
     set parameters_path [file join $dir model_parameters.txt]

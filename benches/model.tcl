@@ -12,11 +12,7 @@ if {[catch {cresmo::require_env SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNO
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
-# the sample's seed draws the offsets and the noise; the nominal run takes seed 1
-set seed 1
-if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
-    set seed $env(SIGNOFF_SEED)
-}
+set seed [cresmo::model_seed]
 
 # -6 dBFS at 83 cycles in 65,536 clocks (50.7 kHz), after 512 clocks of start-up
 set period 65536

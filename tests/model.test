@@ -33,6 +33,18 @@ test rms-2 {no values fails} -body {
     cresmo::rms {}
 } -returnCodes error -result {no values for an rms}
 
+# seed
+
+test seed-1 {sample seed, or 1 without one} -body {
+    set saved [array get ::env SIGNOFF_SEED]
+    set ::env(SIGNOFF_SEED) 7
+    set sampled [cresmo::model_seed]
+    unset ::env(SIGNOFF_SEED)
+    set nominal [cresmo::model_seed]
+    array set ::env $saved
+    list $sampled $nominal
+} -result {7 1}
+
 # parameter file
 
 test parameters-1 {temperature in kelvin and the offset bound} -body {

@@ -15,6 +15,14 @@ proc cresmo::model_parameters {blocks temperature} {
     return $parameters
 }
 
+# the mismatch sample's seed draws the offsets and the noise; a run without a sample takes seed 1
+proc cresmo::model_seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 1
+}
+
 proc cresmo::write_parameters {path parameters} {
     set channel [open $path w]
     dict for {name value} $parameters {
