@@ -53,7 +53,7 @@ whole charge and leaves the tracking error out. `model_error_pct` at ss_hot fell
 The sinc2 means of model and transistors agree within 0.13 % FS, which says little, because a stable loop
 returns its DC input whatever its parameters. The rms of x1 and of q over the 256-clock window at +0.35 FS are
 compared as well, the model's over eight noise seeds, because one 256-clock window alone spread from 74.6 to
-88.7 mV in x1 over eight seeds at tt. The figures below are from the `mod` bench of `.ci/run` of commit
+88.7 mV in x1 over eight seeds at tt (with parameters from block decks run by hand, see below). The figures below are from the `mod` bench of `.ci/run` of commit
 f31f1b7.
 
 | Corner | model_error_pct | model_x1_rms_error_pct | model_q_rms_error_pct | x1 rms, transistors (mV) | q rms, transistors (mV) |
@@ -68,5 +68,14 @@ transistor loop sits about 6 mV further above the inner threshold. Without noise
 thresholds were all 6 mV wider read a q mean of 33.2 mV and a q rms of 42.5 mV, close to the transistors,
 but still an x1 rms 15 % above theirs, so the wider thresholds explain q and not x1. The common mode at the
 comparator inputs lies about 9 mV below `vcm` in conversion at tt (R7), which the model does not hold. The
-cause of the x1 difference has not been traced. The rows `model_x1_rms` and `model_q_rms` hold both within
+cause of the x1 difference has not been traced. These two model experiments took their parameters from the
+block decks run by hand outside `signoff`. The rows `model_x1_rms` and `model_q_rms` hold both within
 20 %, which the q rms meets with the least margin at ss_cold.
+
+## Block decks run by hand
+
+`signoff` runs ngspice with `set ngbehavior=hsa` for the kit, also for the decks that a command bench starts
+itself. The same block decks run by hand without it gave an `ota1` gain of 57.8 dB at tt where the bench reads
+56.8 dB, and other step and noise figures. A deck is rerun by hand only with a `.spiceinit` that holds the same
+line (in the working folder or in HOME); with it, the model stage of `benches/mod.tcl` rerun on the tables of
+the CI run gave the CI run's figures to the last digit.
