@@ -36,7 +36,7 @@ module cresmo_model;
     real input_sigma, int2_sigma, adder_sigma;
 
     // loop state
-    real u, sampled, q, level, x1, x2, x1_next, x2_next;
+    real u, sampled, q, level, feedback, x1, x2, x1_next, x2_next;
     bit  decision [4];
     longint unsigned state;
     int  out;
@@ -166,17 +166,21 @@ module cresmo_model;
 
             // adder and quantizer
             q = gain_u * u + gain_x1 * x1 + gain_x2 * x2 + adder_sigma * gauss();
-            level = 0.0;
+            // the output is the thermometer code; the DAC feeds back its units as drawn
+            level = -2.0;
+            feedback = 0.0;
             for (int k = 0; k < 4; k++) begin
                 decision[k] = q + offset[k] > threshold[k];
-                level += (decision[k] ? c_dac[k] : -c_dac[k]) / c_dac_total;
+                level += decision[k];
+                feedback += (decision[k] ? c_dac[k] : -c_dac[k]) / c_dac_total;
             end
+            level = level / 2.0;
 
             // integrators
             sampled = u + input_sigma * gauss();
             x1_next = integrate(x1, c_dac_total / c_i1,
                                 inverse_gain(ota1_gain_db, ota1_swing_db, x1),
-                                (1.0 + step_error) * (sampled - reference * level));
+                                (1.0 + step_error) * (sampled - reference * feedback));
             x2_next = integrate(x2, c_s2 / c_i2,
                                 inverse_gain(ota2_gain_db, ota2_swing_db, x2),
                                 x1 + int2_sigma * gauss());

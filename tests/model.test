@@ -79,12 +79,19 @@ test model-2 {x1 steps by k1 times the input less the level} -body {
     expr {abs($x1 - 0.5 * 0.8 * (0.5 - $level)) < 2e-4}
 } -result 1
 
-test model-3 {one dac unit a fifth small shows as distortion} -body {
+test model-3 {one dac unit a fifth small moves the output code's mean} -body {
     set blocks [dict replace $ideal cdac3 0.8e-12 ota1_noise_v2 0]
     set table [model_case dac $blocks [dict create clocks 288 seed 1 dc 0.35]]
-    # the levels are no longer on the half-step grid
-    expr {[llength [lsearch -all -exact [dict get $table level] 0.500]] == 0}
-} -result 1
+    # the loop balances the drawn units, so the code, which counts them as equal, reads off
+    set mean [cresmo::sinc2_mean [dict get $table level] 32 256]
+    set off_grid 0
+    foreach level [dict get $table level] {
+        if {abs(2.0 * $level - round(2.0 * $level)) > 1e-9} {
+            incr off_grid
+        }
+    }
+    list [expr {abs($mean - 0.35) > 0.005}] $off_grid
+} -result {1 0}
 
 test model-4 {missing parameter fails} -body {
     model_case missing [dict remove $ideal ci2] [dict create clocks 8 seed 1 dc 0]

@@ -4,7 +4,8 @@ The model (`model/cresmo_model.sv`) is one SystemVerilog module of real numbers 
 count of clocks. Each clock it forms the adder output, takes the four decisions, and updates both
 integrators, all in volts differential. It reads its parameters from a file in the run's own folder, written
 by `cresmo::write_parameters` from the block runs of `cresmo::block_parameters` (`doc/notes/blocks.md`), and
-writes one row a clock (`level x1 x2 q u`). The `model` bench runs it for 512 + 65,536 clocks at -6 dBFS and
+writes one row a clock (`level x1 x2 q u`), where `level` is the output code and not the DAC's drawn level,
+because the loop balances the drawn units and the code carries their mismatch. The `model` bench runs it for 512 + 65,536 clocks at -6 dBFS and
 50.7 kHz (83 cycles in 65,536 clocks) and gives the stream after the first 512 to `scripts/sndr.py`. The
 `mod` bench runs it for 32 + 256 clocks at each of its DC inputs.
 
@@ -15,7 +16,8 @@ writes one row a clock (`level x1 x2 q u`). The `model` bench runs it for 512 + 
 | adder output | q = a_u u + a_1 x1 + a_2 x2 + adder noise | adder gains of the `adder` deck |
 | thresholds | -/+ tap_outer (vrefp - vrefn) and -/+ tap_inner (vrefp - vrefn), comparators d0 to d3 | ladder taps of the `caps` deck |
 | decisions | d_k = q + offset_k > threshold_k | offsets drawn within +-2.0 mV |
-| DAC level | v = sum of +-C_k over the sum of C_k | four `dac_unit` instances of the `caps` deck |
+| output | the thermometer code, (count of ones - 2)/2 | |
+| DAC level | v = sum of +-C_k over the sum of C_k, fed back to x1 | four `dac_unit` instances of the `caps` deck |
 | x1 | integrator with charge ratio sum(C_k)/Ci1, gain A1(x1), input u - (vrefp - vrefn) v, scaled by 1 + step error | `caps`, `ota`, `int1` decks |
 | x2 | integrator with charge ratio Cs2/Ci2, gain A2(x2), input x1 | `caps`, `ota` decks |
 
