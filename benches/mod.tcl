@@ -99,13 +99,8 @@ foreach name [dict keys $inputs] {
         lappend failed "$name: $status($name)"
         continue
     }
-    set channel [open [file join $dir mod_$name.log] r]
-    set log [read $channel]
-    close $channel
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|cannot open|failed to} $line]} {
-            lappend failed "$name: $line"
-        }
+    if {[catch {cresmo::check_log [file join $dir mod_$name.log]} message]} {
+        lappend failed "$name: $message"
     }
 }
 if {[llength $failed] > 0} {
@@ -187,10 +182,7 @@ foreach {name level} $inputs {
 set model_clocks [expr {$startup_clocks + $window_clocks}]
 set seed [cresmo::model_seed]
 if {[catch {
-    set blocks [cresmo::block_parameters $dir $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
-    set parameters_path [file join $dir model_parameters.txt]
-    cresmo::write_parameters $parameters_path [cresmo::model_parameters $blocks $env(SIGNOFF_TEMP)]
-    set image [cresmo::build_model $root $dir]
+    lassign [cresmo::prepare_model $dir $root] image parameters_path
     foreach {name level} $inputs {
         set model($name) [cresmo::run_model $image $parameters_path [file join $dir model_$name.txt] \
             [dict create clocks $model_clocks seed $seed dc $level]]
@@ -207,10 +199,10 @@ foreach {name level} $inputs {
 
 # rms of x1 and of the adder output over the window at +0.35 FS, model against transistors; the
 # model's rms is taken over eight noise seeds, because one 256-clock window alone spreads by about 9 %
-set model_x1 {}
-set model_q {}
+set model_x1 [lrange [dict get $model(0p35) x1] $startup_clocks end]
+set model_q [lrange [dict get $model(0p35) q] $startup_clocks end]
 if {[catch {
-    for {set draw 0} {$draw < 8} {incr draw} {
+    for {set draw 1} {$draw < 8} {incr draw} {
         set table [cresmo::run_model $image $parameters_path [file join $dir model_0p35_$draw.txt] \
             [dict create clocks $model_clocks seed [expr {$seed + 1000 * $draw}] dc 0.35]]
         lappend model_x1 {*}[lrange [dict get $table x1] $startup_clocks end]

@@ -20,11 +20,7 @@ set startup 512
 set cycles 83
 
 if {[catch {
-    set blocks [cresmo::block_parameters $dir $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)]
-    set parameters [cresmo::model_parameters $blocks $env(SIGNOFF_TEMP)]
-    set parameters_path [file join $dir model_parameters.txt]
-    cresmo::write_parameters $parameters_path $parameters
-    set image [cresmo::build_model $root $dir]
+    lassign [cresmo::prepare_model $dir $root] image parameters_path blocks
     set stream [file join $dir model_stream.txt]
     cresmo::run_model $image $parameters_path $stream [dict create \
         clocks [expr {$period + $startup}] seed $seed \

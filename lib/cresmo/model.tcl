@@ -43,6 +43,16 @@ proc cresmo::build_model {root dir} {
     return $image
 }
 
+# block runs of this corner and sample into the run's parameter file, and the model built beside it;
+# returns the model image, the parameter file and the block parameters
+proc cresmo::prepare_model {dir root} {
+    require_env SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP
+    set blocks [block_parameters $dir $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
+    set path [file join $dir model_parameters.txt]
+    write_parameters $path [model_parameters $blocks $::env(SIGNOFF_TEMP)]
+    return [list [build_model $root $dir] $path $blocks]
+}
+
 # runs the model and returns its table of level x1 x2 q u, one row a clock
 proc cresmo::run_model {image parameters_path stream options} {
     set arguments [list +parameters=$parameters_path +out=$stream]
