@@ -29,8 +29,9 @@ of (1 - z^-1)^2 and a signal transfer function of 1.
 The figures below are from `.ci/run` in a clean clone of commit f31f1b7 on 2026-12-21 (`signoff run
 signoff/cresmo.toml` and `signoff run signoff/quantizer.toml`, with an empty HOME and the locked limits
 beside it). The comparator and the ladder are the drawn cells, extracted; every other block is a schematic.
-The model's parameters come from block runs at the same corner and sample. Two later commits changed code
-of the model and its benches (the seed lookup, and the model's output written as the thermometer code). After
+The model's parameters come from block runs at the same corner and sample. Three later commits changed code
+of the model and its benches (the seed lookup, the model's output written as the thermometer code, and the
+model's preparation and log check shared by both benches). After
 them the `model` bench over every corner and sample gave the same 81 SNDR values, and the model stage of `mod`
 on that run's transistor tables the same figures except at ff_hot (x1 and q rms errors of 8.97 and -6.48 %
 against 8.94 and -6.41 %, run outside `signoff`), but the whole of `.ci/run` was not run again. Each row is the specification's,
