@@ -10,9 +10,29 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all netlist cosim test check cal mod model mc plots crossed layout-draw extract layout
+.PHONY: all help clean netlist cosim test check cal mod model mc plots crossed layout-draw extract layout
 
 all: netlist cosim layout-draw extract
+
+help:
+	@echo 'make all                          netlists, the logic for d_cosim, the drawn quantizer and its extraction'
+	@echo 'make test                         tests of the measurement code'
+	@echo 'make check                        all, test, signoff run on every configuration, the pending list'
+	@echo 'make cal [CORNER=c] [VDD=v] [TEMP=t] [SEED=n]'
+	@echo '                                  calibration of the extracted quantizer, two mismatch samples'
+	@echo 'make mod [CORNER=c] [VDD=v] [TEMP=t]'
+	@echo '                                  the whole modulator on transistors at DC inputs'
+	@echo 'make model [CORNER=c] [VDD=v] [TEMP=t] [AMP=dBFS]'
+	@echo '                                  block runs, then the model at AMP (default -6)'
+	@echo 'make mc [SEEDS=n] [MC_JOBS=n]     calibration and model over n mismatch samples, recorded in doc/mc'
+	@echo 'make layout                       draw the quantizer, sign it off and run make cal'
+	@echo 'make plots                        the datasheet plots in doc/plots'
+	@echo 'make crossed [BENCH=name]         one bench at every crossed corner'
+	@echo 'make clean                        remove build/ and the spec/ folders signoff sim leaves'
+	@echo 'CORNER is tt, ss, ff or a locked corner name; VDD and TEMP lie within the locked corners'
+
+clean:
+	rm -rf build spec
 
 netlist: $(NETLISTS)
 
@@ -38,36 +58,53 @@ check: all test
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the corner is checked before anything is built or simulated; make cal runs mismatch samples
-# 1 and 2, the fewest signoff sim takes (SEED picks another draw), with the sweep before trim
+# a target's arguments are checked while make reads this file, so a bad value stops make before
+# any build, and make -n prints the recipes without running a simulation
 SEED ?=
-corner_options = tclsh scripts/corner.tcl corner=$(CORNER) vdd=$(VDD) temp=$(TEMP)
+AMP ?= -6
+SEEDS ?= 200
+MC_JOBS ?= 8
+goals := $(or $(MAKECMDGOALS),all)
 
-cal:
-	@options=$$($(corner_options)) || exit 2; \
-	$(MAKE) --no-print-directory all && mkdir -p build/run && \
-	cat signoff/cresmo.toml benches/cal_before.toml > build/run/cresmo.toml && \
-	signoff sim build/run/cresmo.toml cal cal_before $$options --samples 2 \
+ifneq ($(filter cal mod model,$(goals)),)
+corner_options := $(shell tclsh scripts/corner.tcl corner=$(CORNER) vdd=$(VDD) temp=$(TEMP) || echo refused)
+ifneq ($(filter refused,$(corner_options)),)
+$(error corner arguments refused: CORNER=$(CORNER) VDD=$(VDD) TEMP=$(TEMP))
+endif
+endif
+
+ifneq ($(filter model,$(goals)),)
+ifneq ($(shell tclsh scripts/check_argument.tcl amplitude '$(AMP)' >/dev/null || echo refused),)
+$(error AMP=$(AMP) refused)
+endif
+endif
+
+ifneq ($(filter mc,$(goals)),)
+ifneq ($(shell tclsh scripts/check_argument.tcl samples '$(SEEDS)' >/dev/null || echo refused),)
+$(error SEEDS=$(SEEDS) refused)
+endif
+ifneq ($(shell tclsh scripts/check_argument.tcl samples '$(MC_JOBS)' >/dev/null || echo refused),)
+$(error MC_JOBS=$(MC_JOBS) refused)
+endif
+endif
+
+# make cal runs mismatch samples 1 and 2, the fewest signoff sim takes (SEED picks another draw),
+# with the sweep before trim
+cal: all
+	@mkdir -p build/run
+	cat signoff/cresmo.toml benches/cal_before.toml > build/run/cresmo.toml
+	signoff sim build/run/cresmo.toml cal cal_before $(corner_options) --samples 2 \
 	  $(if $(SEED),--seed $(SEED)) -j 2 --out build/run/cal
 
-mod:
-	@options=$$($(corner_options)) || exit 2; \
-	$(MAKE) --no-print-directory all && \
-	signoff sim signoff/cresmo.toml mod $$options --out build/run/mod
+mod: all
+	signoff sim signoff/cresmo.toml mod $(corner_options) --out build/run/mod
 
 # the model bench at one corner without mismatch, then the model again at AMP from that run's parameters
-AMP ?= -6
-
-model:
-	@options=$$($(corner_options)) || exit 2; \
-	$(MAKE) --no-print-directory all && \
-	signoff sim signoff/cresmo.toml model $$options --samples 0 -j 1 --out build/run/model && \
+model: all
+	signoff sim signoff/cresmo.toml model $(corner_options) --samples 0 -j 1 --out build/run/model
 	tclsh scripts/model_amplitude.tcl build/run/model $(AMP) --png build/run/model/spectrum.png
 
 # calibration and the model over SEEDS mismatch samples at every corner, recorded in doc/mc
-SEEDS ?= 200
-MC_JOBS ?= 8
-
 mc: all
 	@mkdir -p build/run
 	cat signoff/cresmo.toml benches/cal_before.toml > build/run/cresmo.toml

@@ -102,60 +102,34 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - ``signoff/quantizer.toml`` (DRC, LVS, decision time and tap ratio of the drawn cells); ``cal``,
        ``trim`` and ``mod`` simulate the extracted comparator and ladder.
    * - R4
-     - At +-0.2 V per side the p cascode of ``ota1`` had -10 to -59 mV of saturation margin at ss_hot, its
-       open-loop gain fell from 439 to 85, and the first integrator's step landed 2 to 3 % short, which
-       ``int1_settling`` could not see. The ``ota2`` bench reached its operating point at ss_hot only
-       through ngspice's transient fallback.
+     - At +-0.2 V per side the p cascode of ``ota1`` left saturation at ss_hot, its gain fell from 439 to 85,
+       and the step landed 2 to 3 % short, which ``int1_settling`` could not see.
      - serious
-     - The sources of both amplifiers are wider for a lower saturation voltage, ``vbpc`` takes its drop from
-       a triode copy of the sources so it follows them over corners, and the sinks of both are sized to
-       their sources. The loop benches start from node sets that converge without the fallback, and the
-       ``ota1`` bench prints its gain at zero and at +-0.2 V per side (``gain_db``, ``gain_swing_db``).
-       Every device kept at least 51 mV until ``ota1`` was made faster for R5 with p cascodes of 0.2 um,
-       which left that cascode 9 mV at +0.2 V per side at ss_hot (``gain_swing_db`` 46.5 to 47.8 dB there,
-       against the plan's 60). A cascode bias line of its own for ``ota1`` would restore the margin and is
-       not built. The step lands 1.1 to 1.7 % short at the ss corners, mostly from the input sampling
-       (0.5 to 0.8 %, ``tracking_error_mv``).
-     - ``int1`` prints ``step_error_pct``; ``ota1`` prints ``gain_db`` and ``gain_swing_db``. Saturation
-       margins from a scratch operating-point deck, ``doc/notes/amps.md``.
+     - Wider sources, ``vbpc`` from a triode copy of the sources, sinks sized to their sources, and gain
+       printed at rest and at swing. The margin that the faster ``ota1`` of R5 lost again is R14.
+     - ``ota1`` prints ``gain_db`` and ``gain_swing_db``; R14.
    * - R5
      - The non-overlap chain took 1.7 to 2.5 ns, so the window from ``p2d`` rising to ``p2`` falling was
-       10.0 ns at ss_hot, and ``int1_settling`` (9.93 ns) had 0.05 ns left.
+       10.0 ns at ss_hot and ``int1_settling`` had 0.05 ns left.
      - serious
-     - ``p1d`` falls two short inverters after ``p1``, and ``p2d`` has its own predriver on the ``p2`` gate,
-       so it rises with ``p2``. The window is 11.3 to 11.7 ns and the smallest gap 0.45 ns at ff_hot. The
-       longer window showed that the first integrator had not settled to 0.2 % within 10 ns at the slow
-       corners (10.4 and 10.6 ns). ``ota1`` now has an input pair of 125/0.4 um, p cascodes of 0.2 um that
-       raise the pole of the fold nodes, and a tail a fifth wider, and the ``int1`` bench releases ``cal``
-       16 clocks after the ramp, when the common-mode feedback has settled. Settling is 7.9 to 9.7 ns; the
-       9.0 ns aim is missed at ss_cold and ss_hot.
-     - ``int1`` prints ``settle_ns`` and ``window_ns`` at every corner; edge tables in
-       ``doc/notes/core.md``.
+     - ``p1d`` falls two inverters after ``p1`` and ``p2d`` has its own predriver, so the window is 11.3 to
+       11.7 ns. Settling margin itself is R12 and R13.
+     - ``int1`` prints ``settle_ns`` and ``window_ns`` at every corner.
    * - R6
-     - Half the trim step was 1.68 mV at ff_hot, and measured residuals ran 0.2 to 0.4 mV past half a step,
-       so the worst of 40 comparators would pass 2 mV with a probability near 0.2. The flip point was read as
-       the midpoint of a 0.4 mV step.
+     - Half the trim step was 1.68 mV at ff_hot and the flip point was read as the midpoint of a 0.4 mV
+       step, so the worst of 40 comparators could pass 2 mV.
      - serious
-     - A ``pfet_01v8_lvt`` capacitor on each integration node turns on during integration at the fast
-       corners only, and the trim units are sized against the drawn cell, so the step is 1.98 mV at ss_cold
-       and 2.92 mV at ff_hot (ratio 1.47, from 1.80). The sweep after trim steps 0.2 mV from 1.6 to 2.2 mV
-       on both sides, and the residual is the end of the flip bracket farther from zero.
-     - ``trim`` bench at every corner; ``cal``, ``residual_offset_mv`` over ten samples at every corner,
-       extracted.
+     - A ``pfet_01v8_lvt`` step flattener on each integration node, trim units sized on the drawn cell, and
+       the residual read as the far end of a 0.2 mV flip bracket. The remaining margin is R17.
+     - ``trim`` and ``cal`` at every corner, extracted; R17.
    * - R7
-     - The comparators were trimmed with their inputs at 0.900 V and used at 0.935 to 0.963 V, because the
-       mirrors of ``ota2`` did not balance and because the adder's top-plate reset, clamped while ``cal``
-       is high, kicks the plates 7 to 15 mV up in conversion.
+     - The comparators were trimmed at 0.900 V and used at 0.935 to 0.963 V, from unbalanced mirrors in
+       ``ota2`` and the adder's top-plate reset kick.
      - serious
-     - The sinks of both amplifiers are sized to their sources and all controlled by the common-mode
-       feedback, which puts x1 and x2 within 5 mV of ``vcm`` in conversion. The adder resets its top plates
-       on ``p2d`` alone, also while ``cal`` is high, and holds the input's plates at ``vcm`` instead, so the
-       comparators are trimmed with the same reset kick that they see in use. In the CI run of d2469c0 the
-       mean common mode at the comparators in conversion lay within 6.1 mV of its mean over the last
-       clocks of calibration at every corner, but single clocks wander by about 10 mV in both modes, up to
-       16 mV from the calibration mean at ff_hot; that wander is not traced. ``cal`` sweeps after trim with
-       its inputs 10 mV above the common mode they were trimmed at.
-     - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``.
+     - Sinks sized to their sources under common-mode control, and the adder resets its top plates on
+       ``p2d`` in calibration too. The mean common modes agree within 6.1 mV at every corner. Single clocks
+       still wander by about 10 mV, which is not traced. Its effect on the thresholds is R18.
+     - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``; R18.
    * - R8
      - The 1/1 um switches on the ladder-side gates were 25 kohm at ss_cold, 10 ns with the 400 fF hold
        capacitors, and calibration and use reach the gates through different switches.

@@ -14,6 +14,10 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 
 # floorplan, repair and seed
 export CORE_UTILIZATION = 30
+
+# pins on the top and bottom edges only: met3 pins on the sides sat beside the via stacks of the met4
+# straps, and the router left three spacing faults there for every stubborn-tiles iteration
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.6
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -58,13 +58,15 @@ module cal_ctrl (
                 end
 
                 // the seventh decision of a bit is counted combinationally, so the
-                // next trial code is in place before the following evaluation
+                // next trial code is in place before the following evaluation; the bit is
+                // assigned from the vote rather than cleared on a miss, so that an unknown
+                // decision leaves it unknown in simulation instead of kept
                 SEARCH: begin
                     if (count == 3'(VOTES - 1)) begin
                         count <= '0;
                         for (int k = 0; k < 4; k++) begin
                             ones[k] <= '0;
-                            if (ones[k] + 3'(dec[k]) < 3'd4) code[k][bit_index] <= 1'b0;
+                            code[k][bit_index] <= (ones[k] + 3'(dec[k]) >= 3'd4);
                             if (bit_index != 3'd0) code[k][bit_index - 3'd1] <= 1'b1;
                         end
                         if (bit_index == 3'd0) begin

@@ -5,7 +5,8 @@ module cal_ctrl_tb;
     localparam real PERIOD = 25.0;
     localparam int STEP_UV = 2500;
     localparam int NOISE_UV = 625;
-    localparam int DONE_LIMIT = 42;
+    localparam int CAL_EDGE = 3;
+    localparam int DONE_EDGE = 42;
     localparam int SETTLE_CLOCKS = 4;
     localparam int VOTES = 7;
     localparam int BITS = 5;
@@ -31,6 +32,9 @@ module cal_ctrl_tb;
     int ones [4 * BITS];
     int split_three = 0;
     int split_four = 0;
+
+    // the comparator given an unknown decision in the case under way
+    int unknown_comparator = -1;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -159,7 +163,7 @@ module cal_ctrl_tb;
         for (int i = 0; i < 4 * BITS; i++) ones[i] = 0;
         for (int k = 0; k < 4; k++) previous[k] = code_of(k);
 
-        while (done_edge < 0 && edge_count < DONE_LIMIT + 20) begin
+        while (done_edge < 0 && edge_count < DONE_EDGE + 20) begin
             @(posedge clk);
             #1;
             edge_count++;
@@ -172,7 +176,8 @@ module cal_ctrl_tb;
                 if (vote >= 0 && vote < VOTES * BITS) begin
                     trial_bit = BITS - 1 - vote / VOTES;
                     for (int k = 0; k < 4; k++) begin
-                        if (previous[k] !== voted_code(k, trial_bit)) trials_followed = 1'b0;
+                        if (k != unknown_comparator && previous[k] !== voted_code(k, trial_bit))
+                            trials_followed = 1'b0;
                         if (dec[k] === 1'b1) ones[BITS * k + trial_bit]++;
                     end
                 end
@@ -192,12 +197,12 @@ module cal_ctrl_tb;
             for (int k = 0; k < 4; k++) previous[k] = code_of(k);
         end
 
-        check(cal_edge > 0, "cal rises after release");
+        check(cal_edge == CAL_EDGE, $sformatf("cal rises on edge %0d after release, not %0d", cal_edge, CAL_EDGE));
         check(mid_scale_held, "codes at 10000 until four clocks after cal rises");
         check(cal_held, "cal stays high until done");
         check(!early_done, "done not before cal");
-        check(done_edge > 0 && done_edge <= DONE_LIMIT,
-              $sformatf("done %0d clocks after release, limit %0d", done_edge, DONE_LIMIT));
+        check(done_edge == DONE_EDGE,
+              $sformatf("done %0d clocks after release, not %0d", done_edge, DONE_EDGE));
         check(done_edge > 0 && cal === 1'b0, "cal falls on the clock that raises done");
         check(trials_followed, "each trial code follows the majority of the votes before it");
         $display("case %-12s cal rose %0d and done %0d clocks after release", case_name, cal_edge, done_edge);
@@ -210,8 +215,12 @@ module cal_ctrl_tb;
         string      either;
         logic [4:0] code;
         for (int k = 0; k < 4; k++) begin
-            expected_codes(quantizer.offset_uv[k], low, high);
             code = code_of(k);
+            if (k == unknown_comparator) begin
+                check($isunknown(code), $sformatf("comparator %0d code %05b unknown after an unknown decision", k, code));
+                continue;
+            end
+            expected_codes(quantizer.offset_uv[k], low, high);
             either = "";
             if (low != high) begin
                 ties++;
@@ -249,8 +258,26 @@ module cal_ctrl_tb;
         check(cal_low, "cal stays low after done");
     endtask
 
+    // reset during a run: 0.3 of a period after edge N ("abort"), in the time step of edge N
+    // itself ("at_edge"), or as a 2 ns pulse 0.3 of a period after edge N ("glitch")
+    task automatic interrupt(input string how, input int edges);
+        repeat (edges) @(posedge clk);
+        if (how != "at_edge") #(PERIOD * 0.3);
+        rst_n = 1'b0;
+        #0.1;
+        check(cal === 1'b0 && done === 1'b0 && codes_at_mid_scale(),
+              $sformatf("outputs at reset values after reset on edge %0d (%s)", edges, how));
+        if (how == "glitch") begin
+            #1.9;
+            rst_n = 1'b1;
+        end else begin
+            hold_reset(2);
+            release_reset();
+        end
+    endtask
+
     task automatic run_case(input string name, input int first, input int second, input int third,
-                            input int fourth, input int abort_after);
+                            input int fourth, input string how = "", input int edges = 0);
         int done_edge;
         case_name = name;
         quantizer.set_offsets(first, second, third, fourth);
@@ -258,11 +285,13 @@ module cal_ctrl_tb;
         hold_reset(3);
         release_reset();
 
-        if (abort_after > 0) begin
-            search(abort_after, done_edge);
+        if (how == "abort") begin
+            search(edges, done_edge);
             assert_reset();
             hold_reset(2);
             release_reset();
+        end else if (how != "") begin
+            interrupt(how, edges);
         end
 
         search(0, done_edge);
@@ -273,14 +302,25 @@ module cal_ctrl_tb;
     // offsets in uV, step 2.5 mV
     initial begin
         #(PERIOD * 2);
-        run_case("spread",     -32250, -10250,   9750,  27750,  0);
-        run_case("beyond",     -75000, -42500,  40250,  60000,  0);
-        run_case("edges",      -40000,  37500, -41250,  38750,  0);
-        run_case("near_edges", -38750,  36250, -39750,  37250,  0);
-        run_case("halfway",     -1250,   1250,  18750, -21250,  0);
-        run_case("halfway_mid", -31250, -11250,  8750,  28750,  0);
-        run_case("on_codes",        0,   2500,  -2500,  20000,  0);
-        run_case("restarted",  -17250,  -5000,  12750,  24750, 24);
+        run_case("spread",     -32250, -10250,   9750,  27750);
+        run_case("beyond",     -75000, -42500,  40250,  60000);
+        run_case("edges",      -40000,  37500, -41250,  38750);
+        run_case("near_edges", -38750,  36250, -39750,  37250);
+        run_case("halfway",     -1250,   1250,  18750, -21250);
+        run_case("halfway_mid", -31250, -11250,  8750,  28750);
+        run_case("on_codes",        0,   2500,  -2500,  20000);
+        run_case("restarted",  -17250,  -5000,  12750,  24750, "abort", 24);
+        run_case("settling",   -22250,   3750,  -8750,  14250, "abort", 5);
+        run_case("done_edge",   12750, -27250,   6250, -3750, "at_edge", DONE_EDGE);
+        run_case("glitch",      -6250,  31250, -13750,  1250, "glitch", 20);
+
+        // one unknown decision in the votes of bit 4 leaves that comparator's code unknown
+        unknown_comparator = 2;
+        quantizer.unknown_comparator = 2;
+        quantizer.unknown_clock = 8;
+        run_case("unknown",    -17250,  -5000,  12750,  24750);
+        unknown_comparator = -1;
+        quantizer.unknown_comparator = -1;
 
         // the bench must see votes split both ways, or a threshold one vote off goes unseen
         case_name = "noise";

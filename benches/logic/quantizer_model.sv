@@ -19,6 +19,11 @@ module quantizer_model #(
     int decisions = 0;
     int flipped = 0;
 
+    // one unknown decision of one comparator, on the given clock of cal
+    int unknown_comparator = -1;
+    int unknown_clock = -1;
+    int cal_clock = 0;
+
     initial begin
         dec = 4'b0000;
         for (int k = 0; k < 4; k++) offset_uv[k] = 0;
@@ -47,9 +52,11 @@ module quantizer_model #(
         code[1] = trim1;
         code[2] = trim2;
         code[3] = trim3;
+        if (cal === 1'b1) cal_clock = cal_clock + 1;
+        else              cal_clock = 0;
         for (int k = 0; k < 4; k++) begin
             noise = $dist_normal(seed, 0, NOISE_UV);
-            if ($isunknown(code[k]) || $isunknown(cal)) begin
+            if ($isunknown(code[k]) || $isunknown(cal) || (k == unknown_comparator && cal_clock == unknown_clock)) begin
                 dec[k] <= 1'bx;
             end else begin
                 level = level_uv(k, code[k], cal);

@@ -1,0 +1,5 @@
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = "high"
+temp = 27

@@ -1,0 +1,4 @@
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.6

@@ -17,7 +17,10 @@ the other blocks are schematics. None of these runs has mismatch.
 ## Results
 
 Each block's shortest bench was run once at every crossing (`make crossed BENCH=ota1`, `ota2`, `int1`,
-`trim` and `decision`, 2026-12-20). Every figure holds its limit. The worst of each row is in bold.
+`trim` and `decision`, 2026-12-20), on the cells as they were before the first integrator was rescaled and
+the comparator given a tail for each input pair. These runs have not been repeated on the present cells, and
+`cal` and `mod` were never run at the crossings. In those runs every figure held its limit. The worst of each
+row is in bold.
 
 | Figure | Limit | `ff_hot_low` | `ss_cold_high` | `ff_cold_low` | `ss_cold_rc_low` | `ff_hot_rc_high` |
 |---|---|---|---|---|---|---|
@@ -37,6 +40,3 @@ devices with fast passives, is the weakest for the first amplifier's holding loo
 68.1 degrees at ss_cold to 66.5, and for the decision time. `ff_hot_low`, fast devices at the low supply, gives
 the lowest gain at full swing, because the p cascode of `ota1` runs close to the edge of saturation at the
 high output there, as it does at ss_hot.
-
-The crossed runs came from the cells of the landing (`make crossed`, 2026-12-20). The `cal` and `mod` benches
-were not run at the crossings.
