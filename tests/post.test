@@ -233,4 +233,203 @@ test int1_post-6 {no supply fails} -body {
     list $status [dict size $figures]
 } -result {1 0}
 
+# cal: the synthetic run follows the clock and level schedule that cal_post.tcl declares; each level k is
+# latched 0.35 ns after first_fall + (k + 1) period, and a comparator with flip point r decides 1 where
+# the adder output is above r, its output crossing half the supply delay(overdrive) after the latch
+namespace eval cal {
+    variable script [file join $root benches cal_post.tcl]
+}
+
+proc cal::schedule {} {
+    variable script
+    set channel [open $script r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {set first_fall (\S+)} $text -> first] || ![regexp {set period (\S+)} $text -> period] ||
+        ![regexp {set schedules \{\n(.*?)\n\}} $text -> schedules]} {
+        error "no schedule in $script"
+    }
+    return [list $first $period $schedules]
+}
+
+# adder output and common mode of each level, in volts: mid-scale everywhere, the calibration levels at
+# zero, the decision levels alternating about zero, and the sweep after trim rising from -2 to +2 mV
+proc cal::levels {schedule mode} {
+    set last [dict get $schedule last]
+    for {set k 0} {$k <= $last} {incr k} {
+        set q($k) 0.05
+        set common($k) 0.905
+    }
+    if {$mode eq "untrimmed"} {
+        lassign [dict get $schedule before] b0 b1
+        for {set k $b0} {$k <= $b1} {incr k} {
+            set q($k) [expr {($k - ($b0 + $b1) / 2.0) * 1e-3}]
+        }
+    } else {
+        lassign [dict get $schedule calibration] c0 c1
+        for {set k $c0} {$k <= $c1} {incr k} {
+            set q($k) 0.0
+            set common($k) 0.900
+        }
+        lassign [dict get $schedule decision] d0 d1
+        set q([expr {$d0 - 1}]) -9e-3
+        set pattern {2.5e-3 -2.5e-3 9e-3 -9e-3}
+        for {set k $d0} {$k < $d1} {incr k} {
+            set q($k) [lindex $pattern [expr {($k - $d0) % 4}]]
+        }
+        lassign [dict get $schedule after] a0 a1
+        for {set k $a0} {$k <= $a1} {incr k} {
+            set q($k) [expr {-2e-3 + 4e-3 * ($k - $a0) / ($a1 - $a0)}]
+        }
+        set common([expr {($a0 + $a1) / 2}]) 0.888
+    }
+    return [list [array get q] [array get common]]
+}
+
+# options: mode, flips (V, four), slow (ns at 5 mV, a dict of comparator,polarity), codes, edges (clock
+# edges from reset release to done), drop (columns left out)
+proc cal_case {options dir} {
+    lassign [cal::schedule] first period schedules
+    set mode [dict get $options mode]
+    set schedule [dict get $schedules $mode]
+    lassign [cal::levels $schedule $mode] q_list common_list
+    array set q $q_list
+    array set common $common_list
+    set vdd 1.8
+    set last [dict get $schedule last]
+    set decision_range [expr {$mode eq "trimmed" ? [dict get $schedule decision] : {-1 -1}}]
+
+    set lat {0 0}
+    set qp {0 0.95}
+    set qn {0 0.85}
+    foreach c {0 1 2 3} {
+        set output($c) [list 0 0]
+        set state($c) 0
+    }
+    for {set k 0} {$k <= $last} {incr k} {
+        set fall [expr {$first + ($k + 1) * $period}]
+        lappend lat [expr {$fall + 0.3e-9}] 0 [expr {$fall + 0.4e-9}] $vdd \
+            [expr {$fall + 12e-9}] $vdd [expr {$fall + 12.1e-9}] 0
+        lappend qp [expr {$fall - 12.4e-9}] [expr {$common($k) + $q($k) / 2}] \
+            [expr {$fall + 12.5e-9}] [expr {$common($k) + $q($k) / 2}]
+        lappend qn [expr {$fall - 12.4e-9}] [expr {$common($k) - $q($k) / 2}] \
+            [expr {$fall + 12.5e-9}] [expr {$common($k) - $q($k) / 2}]
+        set latch [expr {$fall + 0.35e-9}]
+        foreach c {0 1 2 3} flip [dict get $options flips] {
+            set decided [expr {$q($k) > $flip}]
+            if {$decided == $state($c)} {
+                continue
+            }
+            set delay 1.5e-9
+            if {$k >= [lindex $decision_range 0] && $k <= [lindex $decision_range 1]} {
+                set overdrive [expr {abs($q($k) - $flip)}]
+                set at_5mv [expr {1e-9 * [dict get $options slow $c,$decided]}]
+                set delay [expr {$at_5mv - 0.1e-9 * ($overdrive - 5e-3) / 1e-3}]
+            }
+            set cross [expr {$latch + $delay}]
+            lappend output($c) [expr {$cross - 0.05e-9}] [expr {$vdd * $state($c)}] \
+                [expr {$cross + 0.05e-9}] [expr {$vdd * $decided}]
+            set state($c) $decided
+        }
+    }
+    set stop [expr {$first + ($last + 1) * $period + 14e-9}]
+    lappend lat $stop 0
+    set columns [dict create v(lat) $lat v(qp) $qp v(qn) $qn]
+    foreach c {0 1 2 3} {
+        lappend output($c) $stop [expr {$vdd * $state($c)}]
+        dict set columns v(d$c) $output($c)
+    }
+
+    # logic: clock edges every 25 ns, reset released at 55 ns, done after the given edge
+    set clock {0 0}
+    for {set j 1} {$j * 25e-9 < $stop} {incr j} {
+        set edge [expr {$j * 25e-9}]
+        lappend clock [expr {$edge - 0.05e-9}] 0 [expr {$edge + 0.05e-9}] $vdd \
+            [expr {$edge + 12.45e-9}] $vdd [expr {$edge + 12.55e-9}] 0
+    }
+    set done_at [expr {75e-9 + ([dict get $options edges] - 1) * 25e-9 + 0.5e-9}]
+    set logic [dict create v(clk) $clock v(rst0) [list 0 0 55e-9 0 55.1e-9 $vdd $stop $vdd] \
+                   v(done) [list 0 0 $done_at 0 [expr {$done_at + 0.1e-9}] $vdd $stop $vdd]]
+    foreach c {0 1 2 3} code [dict get $options codes] {
+        foreach b {4 3 2 1 0} {
+            set bit [expr {($code >> $b) & 1}]
+            dict set logic v(t${c}_$b) [list 0 [expr {$b == 4 ? $vdd : 0}] $done_at [expr {$b == 4 ? $vdd : 0}] \
+                                           [expr {$done_at + 0.1e-9}] [expr {$vdd * $bit}] $stop [expr {$vdd * $bit}]]
+        }
+    }
+    foreach name [dict get $options drop] {
+        dict unset columns $name
+        dict unset logic $name
+    }
+    waves::write_pwl [file join $dir quantizer.txt] $columns
+    waves::write_pwl [file join $dir logic.txt] $logic
+}
+
+set cal_trimmed {
+    mode trimmed flips {0.5e-3 -1.1e-3 1.7e-3 -0.3e-3} codes {17 14 21 9} edges 42 drop {}
+    slow {0,0 1.6 0,1 1.7 1,0 1.8 1,1 1.5 2,0 2.3 2,1 1.9 3,0 1.4 3,1 1.75}
+}
+
+proc cal_figures {figures names} {
+    lmap name $names {dict get $figures $name}
+}
+
+test cal_post-1 {clocks, residuals, common mode, codes and decision times of a known run} -body {
+    lassign [run_post cal_post.tcl trimmed [list cal_case $cal_trimmed]] status figures output
+    list $status [cal_figures $figures {cal_clocks residual_offset_mv offset_after0_mv offset_after1_mv
+        offset_after2_mv offset_after3_mv input_cm_mv trim0_code trim1_code trim2_code trim3_code
+        decision_ns decision0_ns decision1_ns decision2_ns decision3_ns}]
+} -result {0 {42 1.8 0.6 -1.2 1.8 -0.4 -12 17 14 21 9 2.3 1.7 1.8 2.3 1.75}}
+
+test cal_post-2 {the worst residual and the slowest decision from other comparators and signs} -body {
+    set options $cal_trimmed
+    dict set options flips {-1.7e-3 0.5e-3 -0.3e-3 1.1e-3}
+    dict set options slow {0,0 2.6 0,1 1.7 1,0 1.8 1,1 1.5 2,0 2.3 2,1 1.9 3,0 1.4 3,1 1.75}
+    lassign [run_post cal_post.tcl trimmed [list cal_case $options]] status figures
+    list $status [cal_figures $figures {residual_offset_mv offset_after0_mv offset_after3_mv decision_ns decision0_ns}]
+} -result {0 {1.8 -1.8 1.2 2.6 2.6}}
+
+test cal_post-3 {done one edge later reads one clock more} -body {
+    set options $cal_trimmed
+    dict set options edges 43
+    lassign [run_post cal_post.tcl trimmed [list cal_case $options]] status figures
+    list $status [dict get $figures cal_clocks]
+} -result {0 43}
+
+test cal_post-4 {offsets before trim and the adder scaling of a known sweep} -body {
+    set options $cal_trimmed
+    dict set options mode untrimmed
+    dict set options flips {-3.2e-3 1.9e-3 5.1e-3 -7.3e-3}
+    lassign [run_post cal_post.tcl untrimmed [list cal_case $options]] status figures
+    list $status [cal_figures $figures {offset_before0_mv offset_before1_mv offset_before2_mv offset_before3_mv
+        offset_before_mv adder_scale}]
+} -result {0 {-3 2 5 -7 7 0.02639}}
+
+test cal_post-5 {a comparator that never flips in the sweep after trim fails} -body {
+    set options $cal_trimmed
+    dict set options flips {0.5e-3 -1.1e-3 3.5e-3 -0.3e-3}
+    lassign [run_post cal_post.tcl trimmed [list cal_case $options]] status figures output
+    list $status [dict exists $figures residual_offset_mv] [string match "*never changes*" $output]
+} -result {1 0 1}
+
+test cal_post-6 {a missing logic table fails} -body {
+    lassign [run_post cal_post.tcl trimmed [list apply {{options dir} {
+        cal_case $options $dir
+        file delete [file join $dir logic.txt]
+    }} $cal_trimmed]] status figures output
+    list $status [dict exists $figures cal_clocks] [string match "*no table at*logic.txt*" $output]
+} -result {1 0 1}
+
+test cal_post-7 {a missing decision column fails} -body {
+    set options $cal_trimmed
+    dict set options drop v(d2)
+    lassign [run_post cal_post.tcl trimmed [list cal_case $options]] status figures output
+    list $status [dict size $figures] [string match "*has no column v(d2)*" $output]
+} -result {1 0 1}
+
+test cal_post-8 {an unknown mode fails} -body {
+    lassign [run_post cal_post.tcl sideways [list cal_case $cal_trimmed]] status figures output
+    list $status [dict size $figures] [string match "*usage*" $output]
+} -result {1 0 1}
+
 cleanupTests

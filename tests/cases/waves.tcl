@@ -44,3 +44,49 @@ proc waves::period_index {first period lead k0 k1 t} {
     set k [expr {int(floor(($t - $first + $lead) / $period))}]
     return [expr {min(max($k, $k0), $k1)}]
 }
+
+# a table of piecewise-linear signals, each given as a flat list of ascending breakpoints t v t v ...,
+# written at the union of their breakpoints so that the post scripts' linear reads are exact
+proc waves::write_pwl {path signals} {
+    set times {}
+    dict for {name points} $signals {
+        foreach {t v} $points {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    set channel [open $path w]
+    puts $channel [join [concat time [dict keys $signals]] " "]
+    dict for {name points} $signals {
+        set xs($name) {}
+        set ys($name) {}
+        foreach {t v} $points {
+            lappend xs($name) $t
+            lappend ys($name) $v
+        }
+    }
+    foreach t $times {
+        set row [list [format %.9e $t]]
+        dict for {name points} $signals {
+            lappend row [format %.9e [waves::at $xs($name) $ys($name) $t]]
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+
+proc waves::at {xs ys t} {
+    set i [lsearch -sorted -real -bisect $xs $t]
+    if {$i < 0} {
+        return [lindex $ys 0]
+    }
+    if {$i >= [llength $xs] - 1} {
+        return [lindex $ys end]
+    }
+    set x0 [lindex $xs $i]
+    set x1 [lindex $xs [expr {$i + 1}]]
+    set y0 [lindex $ys $i]
+    set y1 [lindex $ys [expr {$i + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * ($t - $x0) / ($x1 - $x0)}]
+}
