@@ -1,31 +1,34 @@
 """SNDR of a modulator output stream from a windowed periodogram.
 
-The stream is windowed with the periodic 4-term Blackman-Harris window
-(a0 = 0.35875, a1 = 0.48829, a2 = 0.14128, a3 = 0.01168) and transformed in
-one FFT of all N samples left after the start-up, so the bin width is fs/N.
-The one-sided power of bin k is 2 |X[k]|^2 / (N sum(w^2)). With this scaling
-a sine of amplitude A sums to A^2/2 over its main lobe, white noise of
-variance s^2 sums to s^2 over the whole spectrum, and a noise bin holds the
-noise of ENBW = 2.004 bins. Powers in dBFS are referred to A^2/2 with A = 1.0.
+The stream is windowed with the periodic 7-term Blackman-Harris window and
+transformed in one FFT of all N samples left after the start-up, so the bin
+width is fs/N. The one-sided power of bin k is 2 |X[k]|^2 / (N sum(w^2)).
+With this scaling a sine of amplitude A sums to A^2/2 over its main lobe,
+white noise of variance s^2 sums to s^2 over the whole spectrum, and a noise
+bin holds the noise of ENBW = 2.632 bins. Powers in dBFS are referred to
+A^2/2 with A = 1.0.
 
-The main lobe of this window is 4 bins wide on either side of a tone. A tone
-at an exact bin frequency fills that bin and 3 either side, and any other
-tone fills no more than 4 either side of its largest bin. Bins are assigned
-as follows, with kB = floor(band N / fs) the last bin inside the band.
+A tone at an exact bin frequency fills that bin and 6 either side, and any
+other tone fills no more than 7 either side of its largest bin. Beyond that
+the window leaks less than -160 dBc into the band wherever the tone lies
+between bins, so the signal needs no integer count of cycles. The 4-term
+window used before leaked -85 dBc there, which read 6.5 dB low at a true
+SNDR of 90 dB. Bins are assigned as follows, with kB = floor(band N / fs)
+the last bin inside the band.
 
-* Bins 0 to 3 hold any DC offset of the stream, which is always an exact bin
+* Bins 0 to 6 hold any DC offset of the stream, which is always an exact bin
   frequency, and are left out of both signal and noise.
-* The signal is the largest bin from 4 to kB together with the 4 bins either
-  side of it (9 bins).
-* The noise is every other bin from 4 to kB, so harmonics and spurs count as
+* The signal is the largest bin from 7 to kB together with the 7 bins either
+  side of it (15 bins).
+* The noise is every other bin from 7 to kB, so harmonics and spurs count as
   distortion. The bins left out (the DC bins and the signal bins inside the
   band) are then filled with the mean of the nearest 8 noise bins on each
   side of them. Without the fill a 16,384-point spectrum in a 200 kHz band
-  would lose 13 of its 82 noise bins and read 0.75 dB high on white noise.
-
-A signal off an exact bin frequency leaks about -87 dBc into the noise bins
-through the window's sidelobes, so a stream that must read above 80 dB should
-hold an integer number of signal cycles after the start-up.
+  would lose 22 of its 82 noise bins and read 1.4 dB high on white noise.
+* The harmonics are the 15 bins around each multiple of the signal
+  frequency from the second up that lies inside the band, signal and DC
+  bins left out. Their sum holds the noise in those bins too, so it is an
+  upper bound. It is printed only when a harmonic lies in the band.
 
 A stream is refused when fewer than 1024 samples remain, when the band spans
 fewer than 32 bins, or when the signal is less than 10 dB above the noise and
@@ -40,9 +43,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
-LOBE_BINS = 4
-DC_BINS = 4
+BLACKMAN_HARRIS = (0.27105140069342, 0.43329793923448, 0.21812299954311, 0.06592544638803,
+                   0.01081174209837, 0.00077658482522, 0.00001388721735)
+LOBE_BINS = 7
+DC_BINS = 7
 FILL_BINS = 8
 MIN_SAMPLES = 1024
 MIN_BAND_BINS = 32
@@ -63,6 +67,8 @@ class Result:
     signal_dbfs: float
     signal_hz: float
     noise_dbfs: float
+    harmonics_dbfs: float
+    harmonics: list
     tones: list
     frequencies: np.ndarray
     power: np.ndarray
@@ -111,8 +117,10 @@ def read_stream(path):
 
 def blackman_harris(length):
     phase = 2 * np.pi * np.arange(length) / length
-    a0, a1, a2, a3 = BLACKMAN_HARRIS
-    return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
+    window = np.zeros(length)
+    for order, coefficient in enumerate(BLACKMAN_HARRIS):
+        window += (-1) ** order * coefficient * np.cos(order * phase)
+    return window
 
 
 def periodogram(samples):
@@ -150,6 +158,21 @@ def largest_tones(power, candidates, fs, length, count):
         tones.append((centre * fs / length, dbfs(total)))
         free &= ~lobe
     return sorted(tones, key=lambda tone: -tone[1])
+
+
+def harmonic_tones(power, allowed, signal_centre, edge, fs, length):
+    """In-band harmonics of the signal, each the sum of the allowed bins within
+    the main lobe of its nearest bin."""
+    tones = []
+    order = 2
+    while order * signal_centre <= edge:
+        centre = int(round(order * signal_centre))
+        lobe = np.zeros_like(allowed)
+        lobe[max(centre - LOBE_BINS, 0):centre + LOBE_BINS + 1] = True
+        lobe &= allowed
+        tones.append((order, order * signal_centre * fs / length, float(np.sum(power[lobe]))))
+        order += 1
+    return tones
 
 
 def estimate(samples, fs=40e6, band=200e3, skip=0):
@@ -200,8 +223,11 @@ def estimate(samples, fs=40e6, band=200e3, skip=0):
         raise StreamError(f"no clear in-band signal: the largest in-band tone, at {signal_hz:.0f} Hz, "
                           f"gives an SNDR of {sndr:.1f} dB, below the {MIN_SNDR_DB:g} dB that marks a signal")
 
+    harmonics = harmonic_tones(power, noise, signal_hz * length / fs, edge, fs, length)
+    harmonics_dbfs = dbfs(sum(level for _, _, level in harmonics)) if harmonics else None
     tones = largest_tones(power, noise, fs, length, TONE_COUNT)
-    return Result(sndr, dbfs(signal), signal_hz, dbfs(noise_power), tones,
+    return Result(sndr, dbfs(signal), signal_hz, dbfs(noise_power), harmonics_dbfs,
+                  [(order, frequency, dbfs(level)) for order, frequency, level in harmonics], tones,
                   bins * fs / length, power, band, fs, length)
 
 
@@ -219,6 +245,12 @@ def report(result):
         f"signal_dbfs = {result.signal_dbfs:.2f}",
         f"signal_hz = {result.signal_hz:.0f}",
         f"noise_dbfs = {result.noise_dbfs:.2f}",
+    ]
+    if result.harmonics_dbfs is not None:
+        lines.append(f"harmonics_dbfs = {result.harmonics_dbfs:.2f}")
+        lines += [f"harmonic {order} at {frequency:.0f} Hz: {level:.2f} dBFS"
+                  for order, frequency, level in result.harmonics]
+    lines += [
         "",
         "largest in-band tones besides the signal",
         f"{'frequency (Hz)':>16} {'level (dBFS)':>14}",
@@ -232,7 +264,7 @@ def plot(result, path, title=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # a full-scale sine peaks at 0 dBFS in this scale, so the floor reads per ENBW of 2.004 bins
+    # a full-scale sine peaks at 0 dBFS in this scale, so the floor reads per ENBW of 2.632 bins
     window = blackman_harris(result.length)
     enbw = len(window) * np.sum(window ** 2) / np.sum(window) ** 2
     level = 10 * np.log10(np.maximum(result.power * enbw / FULL_SCALE_POWER, 1e-30))

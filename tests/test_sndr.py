@@ -50,10 +50,14 @@ class KnownAnswer(unittest.TestCase):
 
     def check_stream(self, name):
         sndr_db, signal_dbfs, _ = self.expected[name]
+        return self.check_stream_at(name, streams.SIGNAL_BIN)
+
+    def check_stream_at(self, name, signal_bin):
+        sndr_db, signal_dbfs, _ = self.expected[name]
         result = sndr.measure(CASES / name)
         self.assertLess(abs(result.sndr_db - sndr_db), TOLERANCE_DB)
         self.assertLess(abs(result.signal_dbfs - signal_dbfs), 0.1)
-        self.assertLess(abs(result.signal_hz - streams.SIGNAL_BIN * BIN_HZ), BIN_HZ / 2)
+        self.assertLess(abs(result.signal_hz - signal_bin * BIN_HZ), BIN_HZ / 2)
         return result
 
     def test_white(self):
@@ -77,6 +81,24 @@ class KnownAnswer(unittest.TestCase):
         result = sndr.estimate(signal + streams.white_noise(np.random.default_rng(1)))
         self.assertLess(abs(result.sndr_db - self.expected["sndr_white.txt"][0]), TOLERANCE_DB)
         self.assertLess(abs(result.signal_dbfs - self.expected["sndr_white.txt"][1]), 0.1)
+
+    def test_off_bin_stream(self):
+        result = self.check_stream_at("sndr_off_bin.txt", streams.OFF_BIN)
+        self.assertGreater(result.sndr_db, 95.0)
+
+    def test_off_bin_mean_of_draws(self):
+        # tones between bins at 100 dB: the mean noise power must not carry the window's leakage
+        power = streams.signal_power() / 10 ** (streams.OFF_BIN_SNDR_DB / 10)
+        for offset in (0.5, 0.37):
+            with self.subTest(offset=offset):
+                signal = streams.sine(streams.AMPLITUDE, streams.SIGNAL_BIN + offset)
+                measured = []
+                for seed in range(2000, 2000 + DRAWS // 2):
+                    noise = np.random.default_rng(seed).normal(0.0, streams.off_bin_sigma(), streams.LENGTH)
+                    result = sndr.estimate(signal + noise)
+                    measured.append(10 ** (result.noise_dbfs / 10) * sndr.FULL_SCALE_POWER)
+                error = 10 * math.log10(np.mean(measured) / power)
+                self.assertLess(abs(error), MEAN_TOLERANCE_DB)
 
     def test_dc_offset_ignored(self):
         samples = sndr.read_stream(CASES / "sndr_white.txt")
@@ -102,6 +124,45 @@ class KnownAnswer(unittest.TestCase):
                 self.assertLess(abs(error), MEAN_TOLERANCE_DB)
 
 
+class Harmonics(unittest.TestCase):
+    def test_third_harmonic_sum(self):
+        # the sum holds the white noise of its 30 bins, 2 x 15 around bins 46 and 69
+        result = sndr.measure(CASES / "sndr_harmonic.txt")
+        noise = streams.WHITE_SIGMA ** 2 * 30 / (streams.LENGTH / 2)
+        bound = 10 * math.log10((streams.harmonic_power() + noise) / sndr.FULL_SCALE_POWER)
+        self.assertLess(abs(result.harmonics_dbfs - bound), TOLERANCE_DB)
+        self.assertEqual([order for order, _, _ in result.harmonics], [2, 3])
+        self.assertLess(abs(result.harmonics[1][1] - 3 * streams.SIGNAL_BIN * BIN_HZ), BIN_HZ / 2)
+
+    def test_second_and_third_in_both_orders(self):
+        rng = np.random.default_rng(9)
+        noise = streams.white_noise(rng) * 0.01
+        signal = streams.sine(streams.AMPLITUDE, streams.SIGNAL_BIN)
+        for second, third in ((1e-3, 1e-4), (1e-4, 1e-3)):
+            with self.subTest(second=second):
+                samples = (signal + streams.sine(second, 2 * streams.SIGNAL_BIN)
+                           + streams.sine(third, 3 * streams.SIGNAL_BIN) + noise)
+                result = sndr.estimate(samples)
+                levels = {order: level for order, _, level in result.harmonics}
+                self.assertLess(abs(levels[2] - 20 * math.log10(second)), 0.1)
+                self.assertLess(abs(levels[3] - 20 * math.log10(third)), 0.1)
+                total = 10 * math.log10((second ** 2 + third ** 2) / 2 / sndr.FULL_SCALE_POWER)
+                self.assertLess(abs(result.harmonics_dbfs - total), 0.1)
+
+    def test_none_in_band(self):
+        # a signal above half the band has no harmonic inside it, and the report leaves the line out
+        samples = streams.sine(streams.AMPLITUDE, 60) + streams.white_noise(np.random.default_rng(10))
+        result = sndr.estimate(samples)
+        self.assertIsNone(result.harmonics_dbfs)
+        self.assertNotIn("harmonics_dbfs", sndr.report(result))
+
+    def test_report_line(self):
+        completed = run_script(CASES / "sndr_harmonic.txt")
+        self.assertEqual(completed.returncode, 0, completed.stderr)
+        result = sndr.measure(CASES / "sndr_harmonic.txt")
+        self.assertIn(f"harmonics_dbfs = {result.harmonics_dbfs:.2f}\n", completed.stdout)
+
+
 class Sensitivity(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -119,6 +180,13 @@ class Sensitivity(unittest.TestCase):
             with self.subTest(stream=name), mock.patch.object(sndr, "LOBE_BINS", 2):
                 result = sndr.measure(CASES / name)
                 self.assertGreater(abs(result.sndr_db - self.expected[name][0]), TOLERANCE_DB)
+
+    def test_leaky_window_is_caught(self):
+        # the 4-term window with its 4-bin lobe reads the tone between bins 10 dB or more low
+        leaky = {"BLACKMAN_HARRIS": (0.35875, 0.48829, 0.14128, 0.01168), "LOBE_BINS": 4, "DC_BINS": 4}
+        with mock.patch.multiple(sndr, **leaky):
+            result = sndr.measure(CASES / "sndr_off_bin.txt")
+        self.assertLess(result.sndr_db, self.expected["sndr_off_bin.txt"][0] - 10.0)
 
     def test_signal_picked_in_both_orders(self):
         rng = np.random.default_rng(7)

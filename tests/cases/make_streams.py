@@ -22,6 +22,10 @@ WHITE_SIGMA = 1e-3
 SHAPED_SIGMA = 1.0
 HARMONIC_AMPLITUDE = 2e-4
 
+# a tone midway between bins at 100 dB SNDR, the case that the 4-term window read 15.5 dB low
+OFF_BIN = 23.5
+OFF_BIN_SNDR_DB = 100.0
+
 
 def sine(amplitude, cycles, length=LENGTH):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(length) / length + 0.3)
@@ -34,6 +38,10 @@ def white_noise(rng, length=LENGTH):
 def shaped_noise(rng, length=LENGTH):
     white = rng.normal(0.0, SHAPED_SIGMA, length + 2)
     return white[2:] - 2 * white[1:-1] + white[:-2]
+
+
+def off_bin_sigma():
+    return math.sqrt(signal_power() / 10 ** (OFF_BIN_SNDR_DB / 10) * (FS / 2) / BAND)
 
 
 def signal_power():
@@ -92,6 +100,12 @@ def main():
           f"{about}, third harmonic of {HARMONIC_AMPLITUDE}, white noise sigma {WHITE_SIGMA}")
     expected.append(("sndr_harmonic.txt", db(signal_power(), white_noise_power() + harmonic_power()),
                      (3 * SIGNAL_BIN * FS / LENGTH, dbfs(HARMONIC_AMPLITUDE))))
+
+    # sine midway between bins and white noise 100 dB below it in the band
+    noise = np.random.default_rng(8).normal(0.0, off_bin_sigma(), LENGTH)
+    write("sndr_off_bin.txt", sine(AMPLITUDE, OFF_BIN) + noise,
+          f"sine of {AMPLITUDE} at bin {OFF_BIN} of {LENGTH}, white noise sigma {off_bin_sigma():.4g}")
+    expected.append(("sndr_off_bin.txt", OFF_BIN_SNDR_DB, None))
 
     # streams that must be refused
     write("sndr_noise_only.txt", white_noise(np.random.default_rng(4)),
