@@ -5,7 +5,9 @@ The plan was reviewed before design by three reviewers who had only the specific
 locked limits. Each finding below was shown with a failing case, and the plan was fixed before any block was
 drawn. A second reading of the plan added R1 to R3, and a reading of the netlists of the first landed design,
 with probes at the four corners on the schematic, added R4 to R11. W1 to W5 were found in the plan of the
-work that followed, before it started. The last column names the bench or run
+work that followed, before it started. A reading of the netlists of the signed-off design, with probes and
+scratch decks at the four corners, schematic and extracted, added R12 to R20, and a reading as a new user
+added R21 to R25. The last column names the bench or run
 that now covers the finding, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -195,3 +197,127 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - The layout fault builds with ``make layout-draw`` and must fail ``lvs`` on a missing via, the quantizer
        configuration carries the four locked corners, and the crossed corners run from ``make crossed``.
      - the layout ``[[fault]]`` of ``signoff/quantizer.toml``; ``doc/notes/corners.md``.
+   * - R12
+     - No MIM unit carried its bottom plate: the kit's ``cap_mim_m3_1`` is a bare capacitor, so Ci1's eight
+       units hid about 80 fF on each side of x1, and the ``int1`` bench decoupled its references with an
+       ideal 20 pF. With estimates of both, ``int1`` settled in 9.985 ns at ss_hot.
+     - serious
+     - Every MIM instance of the schematic cells and SPICE levels carries a capacitor to its bottom-plate
+       node, 12.37 aF/um\ :sup:`2` of area and 41 aF/um of perimeter (5.5 fF for a 15.5 um unit, 196 fF on
+       ``vrefn`` from the core's decoupling). The ``int1`` bench carries the core's own five reference and
+       three ``vcm`` units.
+     - ``int1`` at every corner (``int1_settling``).
+   * - R13
+     - Power and settling were locked together in ``ota1`` (2.39 mA of 7.34 mW at tt), behind DAC units of
+       1 pF that the distortion bound does not need.
+     - serious
+     - DAC units of 15.5 x 15.5 um (0.49 pF) and Ci1 of eight such units a side, so k1 stays 1/2. ``ota1``
+       takes its speed from a wider tail rather than its sources (0.82 mA sources, 1.2 mA tail), ``ota2``
+       is scaled to 0.6, and the DAC and top-plate switches of phase 1 are halved. The unit size is shown
+       by a model sweep of DAC unit draws (``doc/dac/``).
+     - ``mod`` power at tt; ``model`` prints ``harmonics_dbfs`` at every corner and sample (project row
+       ``harmonics``); ``make dac``.
+   * - R14
+     - At +-0.2 V per side the p cascode of ``ota1`` kept 0.0 mV from saturation at ss_hot, with 47.8 dB of
+       gain at swing.
+     - serious
+     - ``ota1`` makes its own cascode bias from a 20 uA branch: a triode copy of its sources, a
+       ``res_high_po`` resistor and a replica cascode. Both amplifier benches print the worst
+       vds - vdsat over both output signs and name the device.
+     - ``ota1`` and ``ota2`` at every corner, project rows ``ota1_saturation`` and ``ota2_saturation``
+       (at least 50 mV).
+   * - R15
+     - 84 % of ``ota1``'s in-band noise at ss_hot was the flicker of its 0.5 um sinks, and the model left
+       out the white noise of phase 2 that folds into the band.
+     - moderate
+     - Sinks of 1 um (in-band input noise at ss_hot from 1.37e-10 to 4.64e-11 V\ :sup:`2` in the model's
+       ``ota`` deck). The model adds the folded noise from a closed-loop phase-2 ``.noise`` deck of the
+       integrating network, and ``sndr_nominal`` is the mean of three noise seeds.
+     - ``model`` at every corner and sample; ``sndr_nominal`` at tt.
+   * - R16
+     - The merged comparator netlist wrote ``m=N`` without ``mult=N``, so each merged trim bit was drawn
+       with one unit's mismatch.
+     - serious
+     - The merge writes ``mult=N m=N``. Over 40 instances at tt the spread was 17.6 % for one unit and
+       4.41 % for a merged 16-unit device (ratio 0.25).
+     - ``tests/netlist.test`` (a small ngspice deck with the mismatch models).
+   * - R17
+     - Half the trim step at ff_hot was 1.43 to 1.46 mV, with about 0.3 mV of Gaussian error beside it.
+     - serious
+     - A larger step flattener (30/0.5 um) takes the ff_hot to ss_cold step ratio from 1.47 to 1.39 and half
+       a step at ff_hot to 1.20 mV. The sweep after trim steps 0.1 mV from 1.6 to 1.8 mV. A 5-bit code that
+       reaches 25 mV at the weakest corner leaves at least 0.83 mV of half step, so the 1 mV stretch row
+       stays missed.
+     - ``trim`` (``trim_range``) and ``cal`` (``residual_offset``) at every corner.
+   * - R18
+     - Both input pairs of a comparator shared one tail, so +-63 mV on the ladder pair moved the flip point
+       1.0 to 2.2 mV inside its tap and 16 mV of common-mode difference moved the outer thresholds by
+       another 2.5 to 3 mV.
+     - moderate
+     - Each pair has its own tail, and a short bench drives the comparators directly at their taps, with
+       the ladder connected, at ``vcm`` and 20 mV either side. The limit of 4 mV leaves the loop's
+       headroom at -2 dBFS beside the 2 mV residual: an error e at a threshold can use up to 4e of the
+       24 mV between -6 and -2 dBFS at the comparator, and 4 x (4 + 2) = 24 mV.
+     - ``threshold`` bench at every corner, project row ``threshold_error``.
+   * - R19
+     - The sizing comments gave the plan's 3.9 mV offset sigma where the lvt pairs give about 6.3 mV, the
+       step flattener's two capacitors sat 30 um apart, and ``bias.sch`` drew 1 um ``res_high_po``.
+     - minor
+     - Comments give the kit's Avt, the latch pair's share and the flattener's dependence on \|Vtp\|. The
+       flattener's fingers are interleaved about the cell's axis, and the bias resistors are 1.41 um wide
+       with the same values.
+     - ``signoff/quantizer.toml`` (DRC, LVS); ``doc/quantizer_layout.png``.
+   * - R20
+     - The model's step error was one constant from one ``int1`` step, applied on top of the finite-gain loss
+       it already held (-0.22 % counted twice at tt), and under mismatch it took up the integrator's offset.
+     - minor
+     - The model's ``int1`` deck steps at -0.5, -0.25, +0.25 and +0.5 FS from the references of each DAC
+       level, with one zero step for the offset, and refers each step to the model's own finite-gain step.
+       The fit applies a whole-charge error and a correction of the leak, whose finite-gain value is about
+       60 % larger than the transistors show. The even-order input term is printed
+       (``int1_input_slope``) but not applied: under mismatch the deck's DAC units are other draws than the
+       ``caps`` deck's, which moves each step by about the size of the term, and applied it took the model
+       to 59.0 dB at ss_cold sample 1.
+     - ``model`` prints ``int1_step_error_*``, ``int1_leak_error`` and ``int1_input_slope``; the bow
+       itself is not in the model.
+   * - R21
+     - Make targets started work before they checked their arguments: ``make mc SEEDS=0`` built everything
+       and ran the model, ``make model AMP=abc`` ran the whole bench, ``VDD=nan`` passed the corner check,
+       and ``make -n cal`` started the simulation through ``$(MAKE) all`` on its recipe line.
+     - minor
+     - Every argument is checked while make reads the Makefile, so a refused value stops it before any
+       recipe. The corner check refuses NaN and reads the corners from the locked limits. The targets
+       depend on ``all`` instead of calling make, and ``make help`` and ``make clean`` exist.
+     - ``tests/make.test`` (``make -n`` with refused and accepted arguments), ``tests/corner.test``.
+   * - R22
+     - The benches' measurement scripts had no tests, so an off-by-one in ``cal_clocks`` would have passed
+       CI.
+     - moderate
+     - Known-answer tests run ``cal_post.tcl``, ``trim_post.tcl`` and ``int1_post.tcl`` on synthetic
+       tables: clock count, residuals, decision-time interpolation, trim codes, shifts, settling, window,
+       step and tracking error, worsts in both orders, and missing, garbled and short input failing.
+     - ``tests/post.test``.
+   * - R23
+     - An unknown decision counted as a kept bit, so an all-unknown comparator ended at 11111 with no
+       unknown output. The testbench took ``done`` at or before clock 42, never checked ``cal`` on the third
+       edge, and had no reset in the settle clocks, on the ``done`` edge or as a glitch.
+     - minor
+     - Each bit is assigned from its vote, so an unknown reaches the code. The bench checks ``cal`` on edge 3
+       and ``done`` on edge 42 exactly, and adds the three resets and an unknown decision.
+     - ``logic`` bench (``logic_bench``); the ``unknown`` case fails on the previous RTL.
+   * - R24
+     - The SNDR estimator read a tone between bins low (6.5 dB at a true 90 dB, bin 83.5), because its
+       window leaked -84.6 dBc there.
+     - moderate
+     - A seven-term Blackman-Harris window, whose leakage is below -160 dBc between bins. A tone at bin
+       23.5 with a true 100 dB reads 100.38 dB.
+     - ``tests/test_sndr.py`` (off-bin stream in ``tests/cases/``).
+   * - R25
+     - Documents contradicted each other or named no run: the sweep record and the README on what was rerun,
+       the logic note and the README on the planted fault, the README and the corners note on the crossed
+       corners, two costs of a ``cal`` run, figures without a run, a project row called a stretch row, a hand
+       copy of the locked corners, and notes that had grown to 17,800 words of history.
+     - minor
+     - Each note holds the present design's failures with cause and fix, each review cell a few lines, the
+       corners come from the locked limits file, and every figure in the README names its run.
+     - Reading of ``README.md``, ``doc/notes/`` and this table.

@@ -1,4 +1,4 @@
-# prints VALUE if it is an argument of KIND (amplitude, samples), or stops with the reason
+# prints VALUE if it is an argument of KIND (amplitude, samples, jobs), or stops with the reason
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require cresmo
 

@@ -48,6 +48,14 @@ class Spec:
     minimum: float = None
     maximum: float = None
     stretch: bool = False
+    locked: bool = False
+
+    @property
+    def kind(self):
+        """binding or stretch for a row of the locked limits, project for the project's own rows"""
+        if not self.locked:
+            return "project"
+        return "stretch" if self.stretch else "binding"
 
     @property
     def bench(self):
@@ -145,6 +153,7 @@ def load_specs(paths, root=ROOT):
                 minimum=entry.get("min"),
                 maximum=entry.get("max"),
                 stretch=bool(entry.get("stretch", False)),
+                locked=path.name.endswith(".limits.toml"),
             )
 
     for path in paths:
@@ -473,14 +482,14 @@ def render(cal, model, count, corners, specs, outcomes, figures, stats, offsets,
         cells = [f"{outcome.passed[c]}/{outcome.total[c]}" if c in outcome.total else "" for c in corners]
         cells.append(f"{sum(outcome.passed.values())}/{sum(outcome.total.values())}")
         worst = outcome.worst
-        lines.append(f"| `{name}` | {'stretch' if spec.stretch else 'binding'} | "
+        lines.append(f"| `{name}` | {spec.kind} | "
                      f"{spec.limit_text()} {spec.unit} | " + " | ".join(cells) + " | "
                      + (f"{number(worst[2], spec.unit)} | {where_text(worst[0], worst[1])} |" if worst else "| |"))
 
     lines += ["", "### Failing samples of the binding rows", ""]
     binding_failures = False
     for name, outcome in outcomes.items():
-        if outcome.spec.stretch or not outcome.failures:
+        if outcome.spec.kind != "binding" or not outcome.failures:
             continue
         binding_failures = True
         entries = []
@@ -547,7 +556,7 @@ def main(argv=None):
     for name, outcome in outcomes.items():
         passed = sum(outcome.passed.values())
         total = sum(outcome.total.values())
-        kind = "stretch" if outcome.spec.stretch else "binding"
+        kind = outcome.spec.kind
         print(f"{name}: {passed}/{total} met ({kind}, {outcome.spec.limit_text()} {outcome.spec.unit})")
     print(f"wrote {Path(options.out_dir) / 'README.md'}")
     return 0

@@ -108,6 +108,11 @@ test check_argument-4 {a count below two, negative, fractional or garbled stops}
     set result
 } -result {1 1 1 1 1 1}
 
+test check_argument-6 {a job count of one or more passes, zero or a word stops} -body {
+    list [cresmo::check_argument jobs 1] [cresmo::check_argument jobs 8] \
+        [catch {cresmo::check_argument jobs 0}] [catch {cresmo::check_argument jobs many}]
+} -result {1 8 1 1}
+
 test check_argument-5 {an unknown kind stops} -body {
     cresmo::check_argument nokit 3
 } -returnCodes error -result {unknown argument kind 'nokit'}

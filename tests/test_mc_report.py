@@ -133,6 +133,13 @@ class Worst(unittest.TestCase):
         self.assertTrue(specs["offset_before_trim"].stretch)
         self.assertFalse(specs["decision_time"].stretch)
 
+    def test_kinds_of_rows(self):
+        specs, _ = mc_report.load_specs(mc_report.CONFIGS)
+        self.assertEqual(specs["residual_offset"].kind, "binding")
+        self.assertEqual(specs["residual_offset_stretch"].kind, "stretch")
+        self.assertEqual(specs["offset_before_trim"].kind, "project")
+        self.assertEqual(specs["trim_range"].kind, "project")
+
 
 class BrokenInput(unittest.TestCase):
     def check_fails(self, case, message):

@@ -109,7 +109,7 @@ proc cresmo::corner_options {words} {
     return "--corner $name --at vdd=$vdd --at temp=$temp"
 }
 
-# a make argument of the kinds the targets take, returned as given or refused with the reason
+# a make argument of the kinds the targets take (amplitude, samples, jobs), returned as given or refused with the reason
 proc cresmo::check_argument {kind value} {
     switch -- $kind {
         amplitude {
@@ -121,6 +121,11 @@ proc cresmo::check_argument {kind value} {
         samples {
             if {![string is integer -strict $value] || $value < 2} {
                 error "sample count '$value' is not a whole number of at least 2"
+            }
+        }
+        jobs {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "job count '$value' is not a whole number of at least 1"
             }
         }
         default {
