@@ -120,21 +120,10 @@ foreach {name level} $inputs {
     if {[catch {cresmo::read_columns [file join $dir mod_$name.txt]} table]} {
         fail $table
     }
-    set calibrate [dict get $table calibrate]
-    set start -1
-    set seen_high 0
-    for {set i 0} {$i < [llength $calibrate]} {incr i} {
-        if {[lindex $calibrate $i] > $half} {
-            set seen_high 1
-        } elseif {$seen_high} {
-            set cal_end [expr {$i - 1}]
-            set start [expr {$i + $startup_clocks}]
-            break
-        }
+    if {[catch {cresmo::conversion_start [dict get $table calibrate] $half $startup_clocks} clocks]} {
+        fail "$name: $clocks"
     }
-    if {$start < 0} {
-        fail "$name: calibration never ended"
-    }
+    lassign $clocks cal_end start
 
     # comparator input common mode against vcm: its mean over the last clocks of calibration,
     # and its worst and mean over conversion, where it moves from clock to clock
@@ -147,15 +136,7 @@ foreach {name level} $inputs {
     }
     lappend cm_mean [expr {1e3 * ([tcl::mathop::+ {*}$converting] / [llength $converting] - $vcm)}]
 
-    set levels {}
-    foreach d0 [dict get $table dec0] d1 [dict get $table dec1] d2 [dict get $table dec2] d3 [dict get $table dec3] {
-        set count 0
-        foreach d [list $d0 $d1 $d2 $d3] {
-            incr count [expr {$d > $half}]
-        }
-        lappend levels [expr {($count - 2) / 2.0}]
-    }
-    set mean [cresmo::sinc2_mean $levels $start $window_clocks]
+    set mean [cresmo::sinc2_mean [cresmo::dac_levels $table $half] $start $window_clocks]
     cresmo::figure mean_$name $mean
     set means($name) $mean
     set last [expr {$start + $window_clocks - 1}]
@@ -163,17 +144,9 @@ foreach {name level} $inputs {
     set window_q($name) [lrange [dict get $table adder_dm] $start $last]
     lappend errors [expr {100.0 * abs($mean - $level)}]
 
-    set times [dict get $table time]
-    set t_start [lindex $times $start]
-    set t_end [lindex $times [expr {$start + $window_clocks}]]
-    if {$t_end eq ""} {
-        fail "$name: table ends before the conversion window does"
-    }
-    set power 0.0
-    foreach source {energy_vdd energy_vrefp energy_vrefn energy_vcm} {
-        set energy [dict get $table $source]
-        set used [expr {[cresmo::sample_at $times $energy $t_end] - [cresmo::sample_at $times $energy $t_start]}]
-        set power [expr {$power + $used / ($t_end - $t_start)}]
+    if {[catch {cresmo::window_power $table $start $window_clocks \
+                    {energy_vdd energy_vrefp energy_vrefn energy_vcm}} power]} {
+        fail "$name: $power"
     }
     lappend powers [expr {$power * 1e3}]
 }

@@ -295,8 +295,11 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - moderate
      - Known-answer tests run ``cal_post.tcl``, ``trim_post.tcl`` and ``int1_post.tcl`` on synthetic
        tables: clock count, residuals, decision-time interpolation, trim codes, shifts, settling, window,
-       step and tracking error, worsts in both orders, and missing, garbled and short input failing.
-     - ``tests/post.test``.
+       step and tracking error, worsts in both orders, and missing, garbled and short input failing. The
+       end of calibration, the DAC levels and the window power of ``mod.tcl`` are procedures of their own
+       with tests. Run on the tables of a ``mod`` run at tt, they gave its means and power to the last
+       printed digit.
+     - ``tests/post.test``, ``tests/conversion.test``.
    * - R23
      - An unknown decision counted as a kept bit, so an all-unknown comparator ended at 11111 with no
        unknown output. The testbench took ``done`` at or before clock 42, never checked ``cal`` on the third
