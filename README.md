@@ -151,7 +151,8 @@ draw, and prints the offsets at code 10000 and the adder's scaling. `signoff sim
 mismatch samples, so `make cal` runs samples 1 and 2, four simulations on two cores; `SEED=N` takes another
 draw. `CORNER` takes a process (tt, ss, ff) or a corner of the configuration (tt, ss_cold, ss_hot, ff_hot).
 Every argument is named, and an unknown corner, a supply outside 1.62 to 1.98 V or a temperature outside -40
-to 85 C stops before anything is simulated.
+to 85 C (the extremes of the locked corners, read from `signoff/cresmo.limits.toml`) stops before anything is
+built.
 
 `make layout` draws the comparator and the ladder with the Magic scripts in `layout/`, runs
 `signoff run signoff/quantizer.toml` (DRC in KLayout and Magic, LVS with netgen, the decision time of one
@@ -169,7 +170,18 @@ writes the spectrum to `build/run/model/spectrum.png`.
 
 `make mc SEEDS=200` runs `cal`, the sweep before trim and the model over that many mismatch samples at the four
 corners, and writes `doc/mc/README.md` with the distributions of residual offset, offset before trim,
-decision time and SNDR and the yield against each row, failures included (`scripts/mc_report.py`).
+decision time and SNDR and the yield against each row, failures included (`scripts/mc_report.py`). The record
+there was made at three seeds on the cells before the first integrator was rescaled and the comparator given
+a tail for each input pair, by the report script of that time, which called the project row
+`offset_before_trim` a stretch row. It has not been run on the present cells.
+
+`make dac` runs the model over 200 draws of the four DAC units from the kit's MIM mismatch, at unit sizes of
+0.5 and 1.0 pF and amplitudes from -20 to -2 dBFS, with the other parameters from a `model` run at tt, and
+writes `doc/dac/README.md` and its plot (`scripts/dac_sweep.py`).
+
+`make help` lists the targets and their arguments, and `make clean` removes `build/`. Every argument of a
+target is checked while make reads the Makefile, so a refused value stops make before anything is built, and
+`make -n` prints the recipes without running a simulation.
 
 `make plots` reruns the trim transfer of one comparator over all 32 codes at tt and the first integrator's
 step at ss_hot, and redraws their plots in `doc/plots/`. The spectrum, SNDR against amplitude and residual
@@ -200,4 +212,4 @@ line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failu
 | `scripts/` | the corner check of the make targets, the timing summary, the netlist merge, the SNDR estimator, the sweep report and the plots |
 | `tests/` | tcltest and unittest tests of the measurement code, the synthetic streams and cases they read (`tests/cases/`), and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, the design review, the sweep record (`doc/mc/`), and notes on each design failure met (`doc/notes/`) |
+| `doc/` | the datasheet and its plots, the design review, the mismatch sweep record (`doc/mc/`), the DAC unit sweep (`doc/dac/`), and notes on each design failure met (`doc/notes/`) |
