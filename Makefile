@@ -52,11 +52,15 @@ test:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# signoff exits 0 on OPEN, where every failure is pending
+# signoff exits 0 on OPEN, where every failure is pending. The configurations run side by side, each
+# into its own log, because the quantizer's checks would otherwise wait for the whole modulator's.
 check: all test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; mkdir -p build; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # a target's arguments are checked while make reads this file, so a bad value stops make before

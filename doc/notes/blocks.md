@@ -31,3 +31,8 @@ Loading the adder with the AC input capacitance of the quantizer gave the ratio 
 The values first came from `echo`, which prints six digits. A DAC unit moves by about 2e-4 between samples, so the decks `print` them with the ten digits that `numdgt` sets.
 
 Block decks run by hand need the kit's compatibility mode (`set ngbehavior=hsa`) from signoff's `.spiceinit`.
+
+The `int1` deck's `tran 50p` set a maximum step of 50 ps, which forced about a third of its 15,250 time
+points at tt and made it 70 % of a `model` run. With a 0.2 ns limit it took 10,264 points, the step errors
+per level moved by at most 0.003 % at tt, and at ss_cold, ss_hot and ff_hot they agreed with the 50 ps runs
+to the printed digit (`signoff sim signoff/cresmo.toml model --samples 0` at each corner, 2026-12-21).
