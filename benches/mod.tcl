@@ -57,10 +57,17 @@ foreach {name level} $inputs {
     close $channel
 }
 
-# runs, one ngspice thread each
+# runs, one ngspice thread each. A run at ss_cold takes about 1.6 times the CPU of one at another corner
+# and sets the wall time of the whole check, so the runs of the other corners give way to it; no figure
+# depends on the priority.
+set niceness 5
+if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "ss_cold"} {
+    set niceness 0
+}
+
 proc start {name} {
-    global dir running
-    set pipe [open |[list ngspice -b -o [file join $dir mod_$name.log] [file join $dir mod_$name.sp] 2>@1] r]
+    global dir running niceness
+    set pipe [open |[list nice -n $niceness ngspice -b -o [file join $dir mod_$name.log] [file join $dir mod_$name.sp] 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list drain $name $pipe]
     incr running
