@@ -33,7 +33,9 @@ proc transfers {times table vdd} {
         if {$sampled_at > $rise} {
             error "phi1 does not fall before phi2 rises at $rise"
         }
-        set dac_edge [cresmo::crossing $times $phase2d $half rise $rise]
+        # phi2d rises with phi2 and can lead it by a few picoseconds, so its edge is looked for from
+        # the end of phi1
+        set dac_edge [cresmo::crossing $times $phase2d $half rise $sampled_at]
         if {$dac_edge >= $fall} {
             error "phi2d does not rise inside the phi2 that starts at $rise"
         }

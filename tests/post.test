@@ -233,6 +233,13 @@ test int1_post-6 {no supply fails} -body {
     list $status [dict size $figures]
 } -result {1 0}
 
+test int1_post-7 {a phi2d that leads phi2 by a few picoseconds is still found in its own phase} -body {
+    set steps $int1_steps
+    dict set steps delay {-5e-12 0.7e-9 0.6e-9 0.55e-9}
+    lassign [run_post int1_post.tcl {} [list int1_case $steps {}]] status figures output
+    list $status {*}[int1_figures $figures]
+} -result {0 1 1 1 1 4}
+
 # cal: the synthetic run follows the clock and level schedule that cal_post.tcl declares; each level k is
 # latched 0.35 ns after first_fall + (k + 1) period, and a comparator with flip point r decides 1 where
 # the adder output is above r, its output crossing half the supply delay(overdrive) after the latch

@@ -174,7 +174,9 @@ proc cresmo::int1_windows {table vdd {full_scale 0.8} {band 0.002}} {
         if {$sampled_at > $rise} {
             error "phi1 does not fall before phi2 rises at $rise"
         }
-        set dac_edge [crossing $time $phase2d $half rise $rise]
+        # phi2d rises with phi2 and, under mismatch, can lead it by a few picoseconds, so its edge is
+        # looked for from the end of phi1
+        set dac_edge [crossing $time $phase2d $half rise $sampled_at]
         set hold [crossing $time $phase2 [expr {0.9 * $vdd}] fall $rise]
         if {$dac_edge >= $hold} {
             error "phi2d does not rise inside the phi2 that starts at $rise"
