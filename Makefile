@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all help clean netlist cosim test check cal mod model mc dac plots crossed layout-draw extract layout
+.PHONY: all help clean netlist cosim test check cal mod model mc plots crossed layout-draw extract layout
 
 all: netlist cosim layout-draw extract
 
@@ -25,7 +25,6 @@ help:
 	@echo 'make model [CORNER=c] [VDD=v] [TEMP=t] [AMP=dBFS]'
 	@echo '                                  block runs, then the model at AMP (default -6)'
 	@echo 'make mc [SEEDS=n] [MC_JOBS=n]     calibration and model over n mismatch samples, recorded in doc/mc'
-	@echo 'make dac [DAC_JOBS=n]             the model over 200 draws of the DAC units, recorded in doc/dac'
 	@echo 'make layout                       draw the quantizer, sign it off and run make cal'
 	@echo 'make plots                        the datasheet plots in doc/plots'
 	@echo 'make crossed [BENCH=name]         one bench at every crossed corner'
@@ -69,7 +68,6 @@ SEED ?=
 AMP ?= -6
 SEEDS ?= 200
 MC_JOBS ?= 8
-DAC_JOBS ?= 6
 goals := $(or $(MAKECMDGOALS),all)
 
 ifneq ($(filter cal mod model,$(goals)),)
@@ -82,12 +80,6 @@ endif
 ifneq ($(filter model,$(goals)),)
 ifneq ($(shell tclsh scripts/check_argument.tcl amplitude '$(AMP)' >/dev/null || echo refused),)
 $(error AMP=$(AMP) refused)
-endif
-endif
-
-ifneq ($(filter dac,$(goals)),)
-ifneq ($(shell tclsh scripts/check_argument.tcl jobs '$(DAC_JOBS)' >/dev/null || echo refused),)
-$(error DAC_JOBS=$(DAC_JOBS) refused)
 endif
 endif
 
@@ -125,13 +117,6 @@ mc: all
 	signoff sim signoff/cresmo.toml model --samples $(SEEDS) -j $(MC_JOBS) --out build/run/mc_model || status=1; \
 	python3 scripts/mc_report.py build/run/mc_cal build/run/mc_model doc/mc --samples $(SEEDS) || status=1; \
 	exit $$status
-
-# the model over 200 draws of the DAC units' MIM mismatch at 0.5 and 1.0 pF, recorded in doc/dac
-
-dac: all
-	@mkdir -p build/run
-	signoff sim signoff/cresmo.toml model --corner tt --samples 0 -j 1 --out build/run/dac_base
-	python3 scripts/dac_sweep.py build/run/dac_base doc/dac --draws 200 --jobs $(DAC_JOBS)
 
 # the datasheet's trim transfer at tt and first-integrator step at ss_hot
 plots: all

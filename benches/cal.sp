@@ -6,18 +6,18 @@ cal bench: quantizer trim through the adder with the calibration logic
 * one differential level a clock, in volts at the input, changed just after each rising
 * clock edge. At the comparator (adder gain near 0.1) it is zero while calibrating, then
 * -9 mV and pairs at +-2, 4, 6 and 8 mV for the decision time, then the sweep after trim
-* from -3 to +3 mV, in 0.1 mV steps from 1.6 to 1.8 mV on both sides, and +6 mV.
+* from -3 to +3 mV, in 0.2 mV steps from 1.6 to 2.2 mV on both sides, and +6 mV.
 vlevel level 0 pwl(
 + 0 0 1087.5n 0 1088.5n -0.09 1112.5n -0.09 1113.5n 0.02 1137.5n 0.02 1138.5n -0.02
 + 1162.5n -0.02 1163.5n 0.04 1187.5n 0.04 1188.5n -0.04 1212.5n -0.04 1213.5n 0.06 1237.5n 0.06
 + 1238.5n -0.06 1262.5n -0.06 1263.5n 0.08 1287.5n 0.08 1288.5n -0.08 1312.5n -0.08
-+ 1313.5n -0.03 1337.5n -0.03 1338.5n -0.024 1362.5n -0.024 1363.5n -0.02 1387.5n -0.02
-+ 1388.5n -0.018 1412.5n -0.018 1413.5n -0.017 1437.5n -0.017 1438.5n -0.016 1462.5n -0.016
-+ 1463.5n -0.014 1487.5n -0.014 1488.5n -0.01 1512.5n -0.01 1513.5n -0.005 1537.5n -0.005
-+ 1538.5n 0 1562.5n 0 1563.5n 0.005 1587.5n 0.005 1588.5n 0.01 1612.5n 0.01 1613.5n 0.014
-+ 1637.5n 0.014 1638.5n 0.016 1662.5n 0.016 1663.5n 0.017 1687.5n 0.017 1688.5n 0.018
-+ 1712.5n 0.018 1713.5n 0.02 1737.5n 0.02 1738.5n 0.024 1762.5n 0.024 1763.5n 0.03
-+ 1787.5n 0.03 1788.5n 0.06)
++ 1313.5n -0.03 1337.5n -0.03 1338.5n -0.026 1362.5n -0.026 1363.5n -0.022 1387.5n -0.022
++ 1388.5n -0.02 1412.5n -0.02 1413.5n -0.018 1437.5n -0.018 1438.5n -0.016 1462.5n -0.016
++ 1463.5n -0.012 1487.5n -0.012 1488.5n -0.008 1512.5n -0.008 1513.5n -0.004 1537.5n -0.004
++ 1538.5n 0 1562.5n 0 1563.5n 0.004 1587.5n 0.004 1588.5n 0.008 1612.5n 0.008 1613.5n 0.012
++ 1637.5n 0.012 1638.5n 0.016 1662.5n 0.016 1663.5n 0.018 1687.5n 0.018 1688.5n 0.02
++ 1712.5n 0.02 1713.5n 0.022 1737.5n 0.022 1738.5n 0.026 1762.5n 0.026 1763.5n 0.03 1787.5n 0.03
++ 1788.5n 0.06)
 
 * after calibration the input and the integrator outputs move 11 mV up, so the comparator
 * inputs sit 10 mV above the common mode they were trimmed at, the bound held in conversion

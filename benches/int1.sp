@@ -10,18 +10,10 @@ vcm_src vcm_ideal 0 pwl(0 0 20n 0.9)
 rrefp vrefp_ideal vrefp 20
 rrefn vrefn_ideal vrefn 20
 rcm vcm_ideal vcm 20
-
-* reference and vcm decoupling of cresmo_core, bottom plates of the reference units on vrefn
-xcref0 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref2 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref3 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref4 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-cb_vrefn vrefn 0 195.5f
-xccm0 vcm 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xccm1 vcm 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xccm2 vcm 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-
+cref vrefp vrefn 20p
+crefp vrefp 0 2p
+crefn vrefn 0 2p
+ccm vcm 0 10p
 iref vdd ibias pwl(0 0 20n 20u)
 
 * 40 mhz clock through 50 ohm, first falling edge at 30 ns

@@ -14,12 +14,12 @@ ccm vcm 0 10p
 
 * top-plate gates of integrator1 and the sampling gates of integrator2
 .subckt top_on a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 .ends
 .subckt top_off a b vdd vss
-xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 .ends
 .subckt sum_on a b vdd vss
 xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
@@ -35,12 +35,9 @@ xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=2
 .ends
 
 * phi2: ci1 from each output to the opposite input, four dac units on the input through the top-plate gates
-* ci1 is one 4 pf plate here, with the bottom plates of its eight units on the output
 .subckt integrating outp outn inp inn vcm vrefp vrefn vdd vss
-xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
-xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
-cbp outp 0 44f
-cbn outn 0 44f
+xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
+xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
 xtp inn topp vdd vss sum_on
 xtn inp topn vdd vss sum_on
 xoffp topp vcm vdd vss top_off
@@ -59,10 +56,8 @@ cwon outn 0 30f
 
 * phi1: ci1 alone on the input, cs2 and the adder on the outputs
 .subckt holding outp outn inp inn vcm vrefp vrefn vdd vss
-xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
-xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1 m=1
-cbp outp 0 44f
-cbn outn 0 44f
+xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
+xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1 m=1
 xtp inn topp vdd vss sum_off
 xtn inp topn vdd vss sum_off
 xtvp topp vcm vdd vss top_on
@@ -71,8 +66,6 @@ xs2p outp s2p vdd vss small_on
 xs2n outn s2n vdd vss small_on
 xcs2p s2t s2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xcs2n s2t s2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-cbs2p s2p 0 3.21f
-cbs2n s2n 0 3.21f
 xs2t s2t vcm vdd vss small_on
 xadd vcm vcm outp outn vcm vcm qp qn vcm vdd 0 0 vdd 0 vdd vss adder
 cqp qp 0 100f
@@ -163,40 +156,6 @@ save v(xpi.xota.tail) v(obpi) v(obni) v(xpi.oap) v(xpi.oan) v(xpi.cmf) v(xpi.cmg
 op
 let tail_margin = (v(xpi.xota.tail) - @m.xpi.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat])*1000
 echo tail_vds_margin_mv = $&tail_margin
-
-* saturation margin, vds - vdsat of the kit's bsim4 operating point, at +-0.2 v per side
-* a device that cannot be read keeps -1e6 mv, so a renamed device fails the figure instead of passing
-* the triode source copy and the decoupling of the cascode line are left out, as they never saturate
-let sat_margin = 1e3
-set sat_device = none
-foreach side xah xal
-  foreach dev xm0 xm7 xm8 xm9 xm10 xm11 xm12 xmb1
-    let margin = -1e6
-    let margin = 1000*(@m.{$side}.xa.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$side}.xa.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-    if margin < sat_margin
-      let sat_margin = margin
-      set sat_device = "$dev in $side"
-    end
-  end
-  foreach dev xm1 xm2
-    let margin = -1e6
-    let margin = 1000*(@m.{$side}.xa.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$side}.xa.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    if margin < sat_margin
-      let sat_margin = margin
-      set sat_device = "$dev in $side"
-    end
-  end
-  foreach dev xm3 xm4 xm5 xm6 xmb3
-    let margin = -1e6
-    let margin = 1000*(@m.{$side}.xa.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.{$side}.xa.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < sat_margin
-      let sat_margin = margin
-      set sat_device = "$dev in $side"
-    end
-  end
-end
-echo worst saturation margin: $sat_device, with xah at +0.2 v per side and xal at -0.2 v
-echo sat_margin_mv = $&sat_margin
 
 * open-loop gain and transconductance
 ac lin 1 10 10

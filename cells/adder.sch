@@ -409,27 +409,3 @@ C {devices/capa.sym} 2500 480 0 0 {name=Cwurb m=1 value=3f footprint=1206 device
 C {devices/lab_pin.sym} 2500 450 0 0 {name=l_Cwurb_a lab=urb}
 C {devices/lab_pin.sym} 2500 510 0 0 {name=l_Cwurb_b lab=vss}
 T {wire estimate} 2540 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 2800 0 0 {name=Cb_bup m=1 value=2.29f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 2770 0 0 {name=l201 lab=bup}
-C {devices/lab_pin.sym} 2000 2830 0 0 {name=l202 lab=vss}
-T {bottom plate, 1 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 2040 2840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 2800 0 0 {name=Cb_b1p m=1 value=9.15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 2770 0 0 {name=l203 lab=b1p}
-C {devices/lab_pin.sym} 2400 2830 0 0 {name=l204 lab=vss}
-T {bottom plates, 4 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 2440 2840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 2800 0 0 {name=Cb_b2p m=1 value=9.15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 2770 0 0 {name=l205 lab=b2p}
-C {devices/lab_pin.sym} 2800 2830 0 0 {name=l206 lab=vss}
-T {bottom plates, 4 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 2840 2840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3200 2800 0 0 {name=Cb_bun m=1 value=2.29f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3200 2770 0 0 {name=l207 lab=bun}
-C {devices/lab_pin.sym} 3200 2830 0 0 {name=l208 lab=vss}
-T {bottom plate, 1 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 3240 2840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 2800 0 0 {name=Cb_b1n m=1 value=9.15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 2770 0 0 {name=l209 lab=b1n}
-C {devices/lab_pin.sym} 3600 2830 0 0 {name=l210 lab=vss}
-T {bottom plates, 4 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 3640 2840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 2800 0 0 {name=Cb_b2n m=1 value=9.15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4000 2770 0 0 {name=l211 lab=b2n}
-C {devices/lab_pin.sym} 4000 2830 0 0 {name=l212 lab=vss}
-T {bottom plates, 4 x 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 4040 2840 0 0 0.2 0.2 {}

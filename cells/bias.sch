@@ -41,11 +41,11 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=vbpc}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l19 lab=psrc}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l20 lab=vdd}
 T {p cascode replica, 3 ua/um: 1.6 times the cascode density lowers vbpc} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R1 W=1.41 L=31.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R1 W=1 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l21 lab=ptri}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l22 lab=psrc}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l23 lab=vss}
-T {31.5/1.41 um, the 7.4 kohm of the former 22/1 um: 0.24 to 0.29 v across the ota2 sources with m14} 2040 340 0 0 0.2 0.2 {}
+T {22/1 um with m14: 0.24 to 0.29 v across the ota sources} 2040 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.5 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l24 lab=vbnc}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l25 lab=vbp}
@@ -58,11 +58,11 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l29 lab=vbnc}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l30 lab=nsrc}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l31 lab=vss}
 T {n cascode replica, 11 ua/um} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R2 W=1.41 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R2 W=1 L=44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l32 lab=nsrc}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vss}
-T {62.5/1.41 um, 14.4 kohm: about 0.3 v across the n sinks} 40 740 0 0 0.2 0.2 {}
+T {about 0.3 v across the n sinks} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M12 L=0.5 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l35 lab=vbn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l36 lab=vbp}

@@ -84,18 +84,18 @@ C {devices/lab_pin.sym} 1100 250 0 0 {name=l45 lab=rn}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l46 lab=calb}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 1100 220 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=M13 L=0.15 W=4 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 190 0 0 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 1420 220 0 0 {name=l50 lab=lat}
 C {devices/lab_pin.sym} 1460 250 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l52 lab=vss}
-T {signal tail: 2 um, half of the integration current} 1480 260 0 0 0.2 0.2 {}
+T {tail switch: sets integration current} 1480 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 220 0 0 {name=M14 L=0.5 W=6 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l53 lab=fa}
 C {devices/lab_pin.sym} 1780 220 0 0 {name=l54 lab=inp}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l55 lab=tail}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l56 lab=vss}
-T {signal pair: 3 um2 a device. lvt devices carry Avt near 5.5 mV um, so each pair gives about 4.5 mV sigma and both pairs together 6.3 mV} 1840 260 0 0 0.2 0.2 {}
+T {signal pair: 3 um2 each for offset} 1840 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 220 0 0 {name=M15 L=0.5 W=6 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 190 0 0 {name=l57 lab=fb}
 C {devices/lab_pin.sym} 2140 220 0 0 {name=l58 lab=inn}
@@ -104,13 +104,13 @@ C {devices/lab_pin.sym} 2180 220 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 220 0 0 {name=M16 L=0.5 W=6 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2540 190 0 0 {name=l61 lab=fa}
 C {devices/lab_pin.sym} 2500 220 0 0 {name=l62 lab=rn}
-C {devices/lab_pin.sym} 2540 250 0 0 {name=l63 lab=tailr}
+C {devices/lab_pin.sym} 2540 250 0 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 2540 220 0 0 {name=l64 lab=vss}
-T {ladder pair: as the signal pair, crossed, on its own tail} 2560 260 0 0 0.2 0.2 {}
+T {ladder pair: 3 um2 each, crossed} 2560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=M17 L=0.5 W=6 nf=2 mult=1 nrd=0 nrs=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l65 lab=fb}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l66 lab=rp}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l67 lab=tailr}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l67 lab=tail}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M18 L=0.2 W=2 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 410 0 0 {name=l69 lab=outa}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1100 470 0 0 {name=l77 lab=outa}
 C {devices/lab_pin.sym} 1060 440 0 0 {name=l78 lab=outb}
 C {devices/lab_pin.sym} 1100 410 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1100 440 0 0 {name=l80 lab=vdd}
-T {latch pmos: lvt for regeneration at 1.62 V. At Avt near 13.9 mV um these 0.7 um2 devices differ by about 24 mV sigma, but they conduct only once outa and outb have fallen by |vtp|, and the gain the input pairs have built by then divides that offset at the input} 1120 480 0 0 0.2 0.2 {}
+T {latch pmos: lvt for regeneration at 1.62 V} 1120 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 440 0 0 {name=M21 L=0.35 W=2 nf=1 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 470 0 0 {name=l81 lab=outb}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l82 lab=outa}
@@ -338,14 +338,14 @@ C {devices/lab_pin.sym} 700 1540 0 0 {name=l234 lab=fa}
 C {devices/lab_pin.sym} 740 1570 0 0 {name=l235 lab=vdd}
 C {devices/lab_pin.sym} 740 1540 0 0 {name=l236 lab=vss}
 T {dummy: matches the half step} 760 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1540 0 0 {name=M78 L=0.5 W=30 nf=4 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1540 0 0 {name=M78 L=0.5 W=20 nf=2 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1570 0 0 {name=l237 lab=vdd}
 C {devices/lab_pin.sym} 1060 1540 0 0 {name=l238 lab=fa}
 C {devices/lab_pin.sym} 1100 1510 0 0 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 1100 1540 0 0 {name=l240 lab=vdd}
-T {step flattener: lvt pmos capacitor, on only once fa has fallen past |vtp| (about 0.21 V at ff_hot, 0.43 V at tt, 0.67 V at ss_cold), so it loads the node mostly at the fast corners, where the step is large} 1120 1580 0 0 0.2 0.2 {}
-T {30/0.5 in four fingers, interleaved with those of fb about the axis: extracted steps 1.73 mV at ss_cold and 2.40 mV at ff_hot, ratio 1.39. 60/0.5 flattened the step to 1.28 but took the decision time past 3 ns at ss_hot} 1120 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1540 0 0 {name=M79 L=0.5 W=30 nf=4 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
+T {step flattener: lvt, on only when fa falls past |vtp|, which the fast corners reach} 1120 1580 0 0 0.2 0.2 {}
+T {20/0.5: extracted steps 1.98 mV at ss_cold and 2.92 mV at ff_hot, ratio 1.47} 1120 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1540 0 0 {name=M79 L=0.5 W=20 nf=2 mult=1 nrd=0 nrs=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1570 0 0 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 1420 1540 0 0 {name=l242 lab=fb}
 C {devices/lab_pin.sym} 1460 1510 0 0 {name=l243 lab=vdd}
@@ -441,9 +441,3 @@ T {ladder gate hold: 400 fF against kickback} 1480 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2420 0 0 {name=C17 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 2390 0 0 {name=l341 lab=rn}
 C {devices/lab_pin.sym} 1800 2450 0 0 {name=l342 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2420 0 0 {name=M80 L=0.15 W=2 nf=1 mult=1 nrd=0 nrs=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 2390 0 0 {name=l400 lab=tailr}
-C {devices/lab_pin.sym} 2500 2420 0 0 {name=l401 lab=lat}
-C {devices/lab_pin.sym} 2540 2450 0 0 {name=l402 lab=vss}
-C {devices/lab_pin.sym} 2540 2420 0 0 {name=l403 lab=vss}
-T {ladder tail: as the signal tail. With one shared tail the pair at the higher common mode took more current, and 20 mV on the signal side moved the outer thresholds by 4 mV} 2560 2460 0 0 0.2 0.2 {}

@@ -15,7 +15,6 @@ C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=vbnc}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=vbp}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=vbpc}
-T {vbpc is not used here: the cascodes take vbpc1, made below} -360 410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=p1}
 C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=p1b}
 C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=p2}
@@ -27,69 +26,69 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=foldn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {lvt pair: 125/0.4 keeps w.l at 50 um2 for flicker, gm 6.7 ms at ss_hot} 40 340 0 0 0.2 0.2 {}
+T {lvt pair: 125/0.4 keeps w.l at 50 um2 for flicker, gm 7.9 ms at ss_hot} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.4 W=125 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l5 lab=foldp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=80 nf=16 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=96 nf=16 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l12 lab=vss}
-T {tail 1.2 ma: 3 x 80/0.5 at the density of the bias diode, most of the source current for gm} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=70 nf=14 mult=4 model=pfet_01v8 spiceprefix=X}
+T {tail 1.4 ma: 3 x 96/0.5, a fifth above the bias diode density for gm and slew} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=80 nf=16 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l13 lab=foldn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l16 lab=vdd}
-T {source 0.82 ma: 4 x 70/0.5 at the bias diode density, vdsat 0.22 v at ss_hot} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=70 nf=14 mult=4 model=pfet_01v8 spiceprefix=X}
+T {source 1.17 ma: 5 x 80/0.5 at the bias diode density, vdsat 0.22 v at ss_hot} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=80 nf=16 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l17 lab=foldp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.2 W=46 nf=8 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l21 lab=outn}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 lab=vbpc1}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l23 lab=foldn}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l24 lab=vdd}
-T {p cascode 0.22 ma: 4 x 46/0.2 keeps the fold-node pole high, and the low density keeps vdsat low} 2040 340 0 0 0.2 0.2 {}
+T {p cascode 0.53 ma: 4 x 46/0.2, a third of the old gate area lifts the fold-node pole, 10 mv left at 1.1 v out, ss_hot} 2040 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.2 W=46 nf=8 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l25 lab=outp}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 lab=vbpc1}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l27 lab=foldp}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M7 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M7 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 270 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l31 lab=sinkn}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l32 lab=vss}
-T {n cascode 0.22 ma: 24/0.5} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {n cascode 0.53 ma: 40/0.5} 2840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l37 lab=sinkn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=cmgate}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 lab=vss}
-T {sink, on cmgate too: the whole sink in the loop halves the offset of the output common mode} 440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.29 ma, on cmgate too: the whole sink in the loop halves the offset of the output common mode} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l41 lab=sinkp}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=cmgate}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=cmgate}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=vss}
-T {sinks 1 um long for flicker noise, 104/1 um a side at the w/l of the bias diode} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.24 ma: 110 um of sink at vbn balances the sources less the wider tail} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l50 lab=cmgate}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l51 lab=vss}
@@ -97,7 +96,7 @@ C {devices/lab_pin.sym} 1620 700 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=C1 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 670 0 0 {name=l53 lab=cmfb}
 C {devices/lab_pin.sym} 2000 730 0 0 {name=l54 lab=outp}
-T {sense cap 0.3 pf per side: 0.2 pf took the holding loop to 67 deg at ss_cold} 2040 740 0 0 0.2 0.2 {}
+T {sense cap 0.3 pf per side} 2040 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 700 0 0 {name=C2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=l55 lab=cmfb}
 C {devices/lab_pin.sym} 2400 730 0 0 {name=l56 lab=outn}
@@ -221,52 +220,3 @@ C {devices/capa.sym} 0 2300 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l139 lab=cmfb}
 C {devices/lab_pin.sym} 0 2330 0 0 {name=l140 lab=vss}
 T {wire estimate} 40 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MB1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2670 0 0 {name=l141 lab=vbpc1}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=l142 lab=vbn}
-C {devices/lab_pin.sym} 20 2730 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 20 2700 0 0 {name=l144 lab=vss}
-T {20 ua for the cascode line} 40 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MB2 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2670 0 0 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} 380 2700 0 0 {name=l146 lab=vbp}
-C {devices/lab_pin.sym} 420 2730 0 0 {name=l147 lab=ctri}
-C {devices/lab_pin.sym} 420 2700 0 0 {name=l148 lab=vdd}
-T {source copy in triode: its drop follows the source vdsat} 440 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=RB W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l149 lab=ctri}
-C {devices/lab_pin.sym} 800 2730 0 0 {name=l150 lab=csrc}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=l151 lab=vss}
-T {sets the source margin} 840 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MB3 L=0.2 W=16.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2670 0 0 {name=l152 lab=csrc}
-C {devices/lab_pin.sym} 1180 2700 0 0 {name=l153 lab=vbpc1}
-C {devices/lab_pin.sym} 1220 2730 0 0 {name=l154 lab=vbpc1}
-C {devices/lab_pin.sym} 1220 2700 0 0 {name=l155 lab=vdd}
-T {cascode replica at the cascode density} 1240 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=MB4 L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2670 0 0 {name=l156 lab=vdd}
-C {devices/lab_pin.sym} 1580 2700 0 0 {name=l157 lab=vbpc1}
-C {devices/lab_pin.sym} 1620 2730 0 0 {name=l158 lab=vdd}
-C {devices/lab_pin.sym} 1620 2700 0 0 {name=l159 lab=vdd}
-T {decoupling} 1640 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 2700 0 0 {name=Cw_vbpc1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 2670 0 0 {name=l160 lab=vbpc1}
-C {devices/lab_pin.sym} 2000 2730 0 0 {name=l161 lab=vss}
-T {wire estimate} 2040 2740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3100 0 0 {name=Cb_outp m=1 value=3.75f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 3070 0 0 {name=l162 lab=outp}
-C {devices/lab_pin.sym} 0 3130 0 0 {name=l163 lab=vss}
-T {bottom plate, 12 x 12 um at 12.37 af/um2 and 41 af/um} 40 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 3100 0 0 {name=Cb_outn m=1 value=3.75f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 3070 0 0 {name=l164 lab=outn}
-C {devices/lab_pin.sym} 400 3130 0 0 {name=l165 lab=vss}
-T {bottom plate, 12 x 12 um at 12.37 af/um2 and 41 af/um} 440 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 3100 0 0 {name=Cb_refop m=1 value=2.29f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 3070 0 0 {name=l166 lab=refop}
-C {devices/lab_pin.sym} 800 3130 0 0 {name=l167 lab=vss}
-T {bottom plate, 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 840 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 3100 0 0 {name=Cb_refon m=1 value=2.29f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 3070 0 0 {name=l168 lab=refon}
-C {devices/lab_pin.sym} 1200 3130 0 0 {name=l169 lab=vss}
-T {bottom plate, 8.5 x 8.5 um at 12.37 af/um2 and 41 af/um} 1240 3140 0 0 0.2 0.2 {}

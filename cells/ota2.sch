@@ -26,69 +26,69 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=foldn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {lvt pair: 32/0.5 kept at the lower current for gm} 40 340 0 0 0.2 0.2 {}
+T {lvt pair: ota1 scaled by a third} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.5 W=32 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l5 lab=foldp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M0 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l12 lab=vss}
-T {tail 0.18 ma: 36/0.5, 5 ua/um like the bias diode} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=66 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+T {tail 0.3 ma: 60/0.5, 5 ua/um like the bias diode} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M3 L=0.5 W=110 nf=22 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l13 lab=foldn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l16 lab=vdd}
-T {source 0.19 ma: 66/0.5 at the ota1 density} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=66 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+T {source 0.32 ma: 110/0.5 at the ota1 density} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M4 L=0.5 W=110 nf=22 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l17 lab=foldp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.35 W=60 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5 L=0.35 W=108 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l23 lab=foldn}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l24 lab=vdd}
-T {p cascode 0.10 ma: 60/0.35 at the density of the vbpc replica in bias} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.35 W=60 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {p cascode 0.18 ma: 108/0.35 at the ota1 density} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M6 L=0.35 W=108 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l27 lab=foldp}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M7 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M7 L=0.5 W=14 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 270 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 2820 330 0 0 {name=l31 lab=sinkn}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l32 lab=vss}
-T {n cascode 0.10 ma: 8/0.5} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {n cascode 0.18 ma: 14/0.5} 2840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M8 L=0.5 W=14 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M9 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l37 lab=sinkn}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l38 lab=cmgate}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l40 lab=vss}
-T {sink, on cmgate like ota1} 440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.10 ma, on cmgate like ota1} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M10 L=0.5 W=21 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l41 lab=sinkp}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l42 lab=cmgate}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=cmgate}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=vss}
-T {sink: 21 um a side takes the sources less half the tail} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=9 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink 0.08 ma: 39 um of sink at vbn takes the sources less half the tail} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M12 L=0.5 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l50 lab=cmgate}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l51 lab=vss}
@@ -220,19 +220,3 @@ C {devices/capa.sym} 0 2300 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l139 lab=cmfb}
 C {devices/lab_pin.sym} 0 2330 0 0 {name=l140 lab=vss}
 T {wire estimate} 40 2340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3100 0 0 {name=Cb_outp m=1 value=1.75f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 3070 0 0 {name=l141 lab=outp}
-C {devices/lab_pin.sym} 0 3130 0 0 {name=l142 lab=vss}
-T {bottom plate, 7 x 7 um at 12.37 af/um2 and 41 af/um} 40 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 3100 0 0 {name=Cb_outn m=1 value=1.75f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 3070 0 0 {name=l143 lab=outn}
-C {devices/lab_pin.sym} 400 3130 0 0 {name=l144 lab=vss}
-T {bottom plate, 7 x 7 um at 12.37 af/um2 and 41 af/um} 440 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 3100 0 0 {name=Cb_refop m=1 value=1.13f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 3070 0 0 {name=l145 lab=refop}
-C {devices/lab_pin.sym} 800 3130 0 0 {name=l146 lab=vss}
-T {bottom plate, 5 x 5 um at 12.37 af/um2 and 41 af/um} 840 3140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 3100 0 0 {name=Cb_refon m=1 value=1.13f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 3070 0 0 {name=l147 lab=refon}
-C {devices/lab_pin.sym} 1200 3130 0 0 {name=l148 lab=vss}
-T {bottom plate, 5 x 5 um at 12.37 af/um2 and 41 af/um} 1240 3140 0 0 0.2 0.2 {}

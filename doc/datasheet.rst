@@ -167,27 +167,20 @@ passed its testbench with no failure in 183 checks and its reset test with no un
 flow routed it with no violation (rows ``logic_bench``, ``logic_reset`` and ``flow_route`` of the same run).
 
 The model of the loop (``model/cresmo_model.sv``) holds the two integrators with the open-loop gain of
-``ota1`` and ``ota2`` at rest and at +-0.2 V a side, the first integrator's step error at four input levels
-referred to its own finite-gain step, each DAC unit, the integrator capacitors and the adder's three gains as
+``ota1`` and ``ota2`` at rest and at +-0.2 V a side, the first integrator's step error and input tracking
+error from one ``int1`` step, each DAC unit, the integrator capacitors and the adder's three gains as
 simulated at the corner and mismatch sample of the run, the ladder's tap ratios, kT/C noise of the first and
-second integrator and of the adder, and the noise of the first integrator's phase 2. Its figures carry these
-limits:
+second integrator and of the adder, and ``ota1`` noise. Its figures carry these limits:
 
 - the comparators' residual offsets are drawn within +-2.0 mV, the bound that the ``residual_offset`` row
   holds, and are not measured in the same run;
-- the noise of phase 2 is an estimate from ``.noise`` of the integrating network held in that phase: its
-  noise across the DAC units above 200 kHz is sampled once a clock, and its in-band part, which holds the
-  flicker of ``ota1``, is added at its in-band power (ngspice has no periodic noise analysis and its devices
-  are silent in transient);
-- the even-order term of the first integrator's step is measured but not applied, because under mismatch the
-  block deck cannot separate it from the draws of its own DAC units;
+- ``ota1`` noise is an estimate: its input-referred noise from ``.noise``, integrated from 600 Hz to 200 kHz,
+  is added as white noise of the same in-band power at the first integrator's input (ngspice has no periodic
+  noise analysis);
 - the integrators do not clip, so the model's SNDR above about -3 dBFS, where the loop overloads on
   transistors, is optimistic;
 - reference noise, slewing, the switches' signal-dependent charge injection and the comparators' decision
   noise are left out.
-
-The DAC units are 15.5 x 15.5 um MIM capacitors of 0.49 pF. Over 200 draws of the kit's MIM mismatch the sum
-of the in-band harmonics stayed below -80 dBFS from -20 to -2 dBFS (``doc/dac/README.md``).
 
 Plots
 -----

@@ -5,9 +5,9 @@ The plan was reviewed before design by three reviewers who had only the specific
 locked limits. Each finding below was shown with a failing case, and the plan was fixed before any block was
 drawn. A second reading of the plan added R1 to R3, and a reading of the netlists of the first landed design,
 with probes at the four corners on the schematic, added R4 to R11. W1 to W5 were found in the plan of the
-work that followed, before it started. A reading of the netlists of the signed-off design, with probes and
-scratch decks at the four corners, schematic and extracted, added R12 to R20, and a reading as a new user
-added R21 to R25. The last column names the bench or run
+work that followed, before it started. A reading of the signed-off design with probes and scratch decks at
+the four corners added R12 to R20, and a reading as a new user added R21 to R25. The last column names the
+bench or run
 that now covers the finding, or says plainly that nothing covers it yet.
 
 .. list-table::
@@ -104,34 +104,60 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - ``signoff/quantizer.toml`` (DRC, LVS, decision time and tap ratio of the drawn cells); ``cal``,
        ``trim`` and ``mod`` simulate the extracted comparator and ladder.
    * - R4
-     - At +-0.2 V per side the p cascode of ``ota1`` left saturation at ss_hot, its gain fell from 439 to 85,
-       and the step landed 2 to 3 % short, which ``int1_settling`` could not see.
+     - At +-0.2 V per side the p cascode of ``ota1`` had -10 to -59 mV of saturation margin at ss_hot, its
+       open-loop gain fell from 439 to 85, and the first integrator's step landed 2 to 3 % short, which
+       ``int1_settling`` could not see. The ``ota2`` bench reached its operating point at ss_hot only
+       through ngspice's transient fallback.
      - serious
-     - Wider sources, ``vbpc`` from a triode copy of the sources, sinks sized to their sources, and gain
-       printed at rest and at swing. The margin that the faster ``ota1`` of R5 lost again is R14.
-     - ``ota1`` prints ``gain_db`` and ``gain_swing_db``; R14.
+     - The sources of both amplifiers are wider for a lower saturation voltage, ``vbpc`` takes its drop from
+       a triode copy of the sources so it follows them over corners, and the sinks of both are sized to
+       their sources. The loop benches start from node sets that converge without the fallback, and the
+       ``ota1`` bench prints its gain at zero and at +-0.2 V per side (``gain_db``, ``gain_swing_db``).
+       Every device kept at least 51 mV until ``ota1`` was made faster for R5 with p cascodes of 0.2 um,
+       which left that cascode 9 mV at +0.2 V per side at ss_hot (``gain_swing_db`` 46.5 to 47.8 dB there,
+       against the plan's 60). A cascode bias line of its own for ``ota1`` would restore the margin and is
+       not built. The step lands 1.1 to 1.7 % short at the ss corners, mostly from the input sampling
+       (0.5 to 0.8 %, ``tracking_error_mv``).
+     - ``int1`` prints ``step_error_pct``; ``ota1`` prints ``gain_db`` and ``gain_swing_db``. Saturation
+       margins from a scratch operating-point deck, ``doc/notes/amps.md``.
    * - R5
      - The non-overlap chain took 1.7 to 2.5 ns, so the window from ``p2d`` rising to ``p2`` falling was
-       10.0 ns at ss_hot and ``int1_settling`` had 0.05 ns left.
+       10.0 ns at ss_hot, and ``int1_settling`` (9.93 ns) had 0.05 ns left.
      - serious
-     - ``p1d`` falls two inverters after ``p1`` and ``p2d`` has its own predriver, so the window is 11.3 to
-       11.7 ns. Settling margin itself is R12 and R13.
-     - ``int1`` prints ``settle_ns`` and ``window_ns`` at every corner.
+     - ``p1d`` falls two short inverters after ``p1``, and ``p2d`` has its own predriver on the ``p2`` gate,
+       so it rises with ``p2``. The window is 11.3 to 11.7 ns and the smallest gap 0.45 ns at ff_hot. The
+       longer window showed that the first integrator had not settled to 0.2 % within 10 ns at the slow
+       corners (10.4 and 10.6 ns). ``ota1`` now has an input pair of 125/0.4 um, p cascodes of 0.2 um that
+       raise the pole of the fold nodes, and a tail a fifth wider, and the ``int1`` bench releases ``cal``
+       16 clocks after the ramp, when the common-mode feedback has settled. Settling is 7.9 to 9.7 ns; the
+       9.0 ns aim is missed at ss_cold and ss_hot.
+     - ``int1`` prints ``settle_ns`` and ``window_ns`` at every corner; edge tables in
+       ``doc/notes/core.md``.
    * - R6
-     - Half the trim step was 1.68 mV at ff_hot and the flip point was read as the midpoint of a 0.4 mV
-       step, so the worst of 40 comparators could pass 2 mV.
+     - Half the trim step was 1.68 mV at ff_hot, and measured residuals ran 0.2 to 0.4 mV past half a step,
+       so the worst of 40 comparators would pass 2 mV with a probability near 0.2. The flip point was read as
+       the midpoint of a 0.4 mV step.
      - serious
-     - A ``pfet_01v8_lvt`` step flattener on each integration node, trim units sized on the drawn cell, and
-       the residual read as the far end of a 0.2 mV flip bracket. The remaining margin is R17.
-     - ``trim`` and ``cal`` at every corner, extracted; R17.
+     - A ``pfet_01v8_lvt`` capacitor on each integration node turns on during integration at the fast
+       corners only, and the trim units are sized against the drawn cell, so the step is 1.98 mV at ss_cold
+       and 2.92 mV at ff_hot (ratio 1.47, from 1.80). The sweep after trim steps 0.2 mV from 1.6 to 2.2 mV
+       on both sides, and the residual is the end of the flip bracket farther from zero.
+     - ``trim`` bench at every corner; ``cal``, ``residual_offset_mv`` over ten samples at every corner,
+       extracted.
    * - R7
-     - The comparators were trimmed at 0.900 V and used at 0.935 to 0.963 V, from unbalanced mirrors in
-       ``ota2`` and the adder's top-plate reset kick.
+     - The comparators were trimmed with their inputs at 0.900 V and used at 0.935 to 0.963 V, because the
+       mirrors of ``ota2`` did not balance and because the adder's top-plate reset, clamped while ``cal``
+       is high, kicks the plates 7 to 15 mV up in conversion.
      - serious
-     - Sinks sized to their sources under common-mode control, and the adder resets its top plates on
-       ``p2d`` in calibration too. The mean common modes agree within 6.1 mV at every corner. Single clocks
-       still wander by about 10 mV, which is not traced. Its effect on the thresholds is R18.
-     - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``; R18.
+     - The sinks of both amplifiers are sized to their sources and all controlled by the common-mode
+       feedback, which puts x1 and x2 within 5 mV of ``vcm`` in conversion. The adder resets its top plates
+       on ``p2d`` alone, also while ``cal`` is high, and holds the input's plates at ``vcm`` instead, so the
+       comparators are trimmed with the same reset kick that they see in use. In the CI run of d2469c0 the
+       mean common mode at the comparators in conversion lay within 6.1 mV of its mean over the last
+       clocks of calibration at every corner, but single clocks wander by about 10 mV in both modes, up to
+       16 mV from the calibration mean at ff_hot; that wander is not traced. ``cal`` sweeps after trim with
+       its inputs 10 mV above the common mode they were trimmed at.
+     - ``mod`` prints ``adder_cm_mv`` and ``adder_cm_cal_mv``; ``cal`` prints ``input_cm_mv``.
    * - R8
      - The 1/1 um switches on the ladder-side gates were 25 kohm at ss_cold, 10 ns with the 400 fF hold
        capacitors, and calibration and use reach the gates through different switches.
@@ -198,88 +224,65 @@ that now covers the finding, or says plainly that nothing covers it yet.
        configuration carries the four locked corners, and the crossed corners run from ``make crossed``.
      - the layout ``[[fault]]`` of ``signoff/quantizer.toml``; ``doc/notes/corners.md``.
    * - R12
-     - No MIM unit carried its bottom plate: the kit's ``cap_mim_m3_1`` is a bare capacitor, so Ci1's eight
-       units hid about 80 fF on each side of x1, and the ``int1`` bench decoupled its references with an
+     - No MIM unit carries its bottom plate (the kit's ``cap_mim_m3_1`` is a bare capacitor), so Ci1's eight
+       units hide about 80 fF on each side of x1, and the ``int1`` bench decouples its references with an
        ideal 20 pF. With estimates of both, ``int1`` settled in 9.985 ns at ss_hot.
      - serious
-     - Every MIM instance of the schematic cells and SPICE levels carries a capacitor to its bottom-plate
-       node, 12.37 aF/um\ :sup:`2` of area and 41 aF/um of perimeter (5.5 fF for a 15.5 um unit, 196 fF on
-       ``vrefn`` from the core's decoupling). The ``int1`` bench carries the core's own five reference and
-       three ``vcm`` units.
-     - ``int1`` at every corner (``int1_settling``).
+     - Open. Bottom plates on every MIM instance with 0.5 pF units (R13) met 8.39 ns worst in block runs, but
+       that design is not in this landing (R13).
+     - Not covered yet.
    * - R13
-     - Power and settling were locked together in ``ota1`` (2.39 mA of 7.34 mW at tt), behind DAC units of
+     - Power and settling are locked together in ``ota1`` (2.39 mA of 7.34 mW at tt), behind DAC units of
        1 pF that the distortion bound does not need.
      - serious
-     - DAC units of 15.5 x 15.5 um (0.49 pF) and Ci1 of eight such units a side, so k1 stays 1/2. ``ota1``
-       takes its speed from a wider tail rather than its sources (0.82 mA sources, 1.2 mA tail), ``ota2``
-       is scaled to 0.6, and the DAC and top-plate switches of phase 1 are halved. The unit size is shown
-       by a model sweep of DAC unit draws (``doc/dac/``).
-     - ``mod`` power at tt; ``model`` prints ``harmonics_dbfs`` at every corner and sample (project row
-       ``harmonics``); ``make dac``.
+     - Open. A rescaled front end (0.49 pF units, ``ota1`` sped by its tail, ``ota2`` at 0.6) gave 5.37 mW at
+       tt in ``mod`` and was drawn with R12, R14, R15, R16 to R20 in commits c7db49c, 719acc8 and 784aa88.
+       With it the spec phase of ``make check`` took 7,366 s, past CI's 120 minutes, because the ``mod`` runs
+       at ss_cold took about 28 CPU minutes each, so those commits are not in this landing.
+     - Not covered yet; ``doc/notes/simulation.md`` holds the timing.
    * - R14
-     - At +-0.2 V per side the p cascode of ``ota1`` kept 0.0 mV from saturation at ss_hot, with 47.8 dB of
+     - At +-0.2 V per side the p cascode of ``ota1`` keeps 0.0 mV from saturation at ss_hot, with 47.8 dB of
        gain at swing.
      - serious
-     - ``ota1`` makes its own cascode bias from a 20 uA branch: a triode copy of its sources, a
-       ``res_high_po`` resistor and a replica cascode. Both amplifier benches print the worst
-       vds - vdsat over both output signs and name the device.
-     - ``ota1`` and ``ota2`` at every corner, project rows ``ota1_saturation`` and ``ota2_saturation``
-       (at least 50 mV).
+     - Open. A cascode line of ``ota1``'s own (triode copy of its sources, a resistor and a replica) gave at
+       least 53.7 mV on every device in block runs, in the design of R13.
+     - Not covered yet.
    * - R15
-     - 84 % of ``ota1``'s in-band noise at ss_hot was the flicker of its 0.5 um sinks, and the model left
+     - 84 % of ``ota1``'s in-band noise at ss_hot is the flicker of its 0.5 um sinks, and the model leaves
        out the white noise of phase 2 that folds into the band.
      - moderate
-     - Sinks of 1 um (in-band input noise at ss_hot from 1.37e-10 to 4.64e-11 V\ :sup:`2` in the model's
-       ``ota`` deck). The model adds the folded noise from a closed-loop phase-2 ``.noise`` deck of the
-       integrating network, and ``sndr_nominal`` is the mean of three noise seeds.
-     - ``model`` at every corner and sample; ``sndr_nominal`` at tt.
+     - Open, with the design of R13.
+     - Not covered yet.
    * - R16
-     - The merged comparator netlist wrote ``m=N`` without ``mult=N``, so each merged trim bit was drawn
-       with one unit's mismatch.
+     - The merged comparator netlist writes ``m=N`` without ``mult=N``, so each merged trim bit is drawn with
+       one unit's mismatch.
      - serious
-     - The merge writes ``mult=N m=N``. Over 40 instances at tt the spread was 17.6 % for one unit and
-       4.41 % for a merged 16-unit device (ratio 0.25).
-     - ``tests/netlist.test`` (a small ngspice deck with the mismatch models).
+     - Open, with the design of R13 (``mult=N m=N``, spread ratio 0.25 for 16 units in a small deck).
+     - Not covered yet.
    * - R17
-     - Half the trim step at ff_hot was 1.43 to 1.46 mV, with about 0.3 mV of Gaussian error beside it.
+     - Half the trim step at ff_hot is 1.43 to 1.46 mV, with about 0.3 mV of Gaussian error beside it.
      - serious
-     - A larger step flattener (30/0.5 um) takes the ff_hot to ss_cold step ratio from 1.47 to 1.39 and half
-       a step at ff_hot to 1.20 mV. The sweep after trim steps 0.1 mV from 1.6 to 1.8 mV. A 5-bit code that
-       reaches 25 mV at the weakest corner leaves at least 0.83 mV of half step, so the 1 mV stretch row
-       stays missed.
-     - ``trim`` (``trim_range``) and ``cal`` (``residual_offset``) at every corner.
+     - Open, with the design of R13 (a larger step flattener, worst residual 1.67 mV over ten samples in
+       that design's CI run).
+     - ``residual_offset`` at every corner holds the 2 mV limit in the present design.
    * - R18
-     - Both input pairs of a comparator shared one tail, so +-63 mV on the ladder pair moved the flip point
-       1.0 to 2.2 mV inside its tap and 16 mV of common-mode difference moved the outer thresholds by
-       another 2.5 to 3 mV.
+     - Both input pairs of a comparator share one tail, so the flip point moves 1.0 to 2.2 mV inside its tap
+       and 16 mV of common mode moves the outer thresholds by another 2.5 to 3 mV.
      - moderate
-     - Each pair has its own tail, and a short bench drives the comparators directly at their taps, with
-       the ladder connected, at ``vcm`` and 20 mV either side. The limit of 4 mV leaves the loop's
-       headroom at -2 dBFS beside the 2 mV residual: an error e at a threshold can use up to 4e of the
-       24 mV between -6 and -2 dBFS at the comparator, and 4 x (4 + 2) = 24 mV.
-     - ``threshold`` bench at every corner, project row ``threshold_error``.
+     - Open, with the design of R13 (a tail for each pair and a threshold bench).
+     - Not covered yet.
    * - R19
-     - The sizing comments gave the plan's 3.9 mV offset sigma where the lvt pairs give about 6.3 mV, the
-       step flattener's two capacitors sat 30 um apart, and ``bias.sch`` drew 1 um ``res_high_po``.
+     - Sizing comments give 3.9 mV of offset sigma where the lvt pairs give about 6.3 mV, the step
+       flattener's capacitors sit 30 um apart, and ``bias.sch`` draws 1 um ``res_high_po``.
      - minor
-     - Comments give the kit's Avt, the latch pair's share and the flattener's dependence on \|Vtp\|. The
-       flattener's fingers are interleaved about the cell's axis, and the bias resistors are 1.41 um wide
-       with the same values.
-     - ``signoff/quantizer.toml`` (DRC, LVS); ``doc/quantizer_layout.png``.
+     - Open, with the design of R13.
+     - Not covered yet.
    * - R20
-     - The model's step error was one constant from one ``int1`` step, applied on top of the finite-gain loss
-       it already held (-0.22 % counted twice at tt), and under mismatch it took up the integrator's offset.
+     - The model's step error is one constant from one ``int1`` step, applied on top of the finite-gain loss
+       it already holds, and under mismatch it takes up the integrator's offset.
      - minor
-     - The model's ``int1`` deck steps at -0.5, -0.25, +0.25 and +0.5 FS from the references of each DAC
-       level, with one zero step for the offset, and refers each step to the model's own finite-gain step.
-       The fit applies a whole-charge error and a correction of the leak, whose finite-gain value is about
-       60 % larger than the transistors show. The even-order input term is printed
-       (``int1_input_slope``) but not applied: under mismatch the deck's DAC units are other draws than the
-       ``caps`` deck's, which moves each step by about the size of the term, and applied it took the model
-       to 59.0 dB at ss_cold sample 1.
-     - ``model`` prints ``int1_step_error_*``, ``int1_leak_error`` and ``int1_input_slope``; the bow
-       itself is not in the model.
+     - Open, with the design of R13 (steps at four levels referred to the finite-gain step).
+     - Not covered yet.
    * - R21
      - Make targets started work before they checked their arguments: ``make mc SEEDS=0`` built everything
        and ran the model, ``make model AMP=abc`` ran the whole bench, ``VDD=nan`` passed the corner check,
@@ -290,37 +293,33 @@ that now covers the finding, or says plainly that nothing covers it yet.
        depend on ``all`` instead of calling make, and ``make help`` and ``make clean`` exist.
      - ``tests/make.test`` (``make -n`` with refused and accepted arguments), ``tests/corner.test``.
    * - R22
-     - The benches' measurement scripts had no tests, so an off-by-one in ``cal_clocks`` would have passed
-       CI.
+     - The benches' measurement scripts had no tests, so an off-by-one in ``cal_clocks`` would have passed CI.
      - moderate
      - Known-answer tests run ``cal_post.tcl``, ``trim_post.tcl`` and ``int1_post.tcl`` on synthetic
-       tables: clock count, residuals, decision-time interpolation, trim codes, shifts, settling, window,
-       step and tracking error, worsts in both orders, and missing, garbled and short input failing. The
-       end of calibration, the DAC levels and the window power of ``mod.tcl`` are procedures of their own
-       with tests. Run on the tables of a ``mod`` run at tt, they gave its means and power to the last
-       printed digit.
+       tables, with worsts in both orders and missing, garbled and short input failing. The end of
+       calibration, the DAC levels and the window power of ``mod.tcl`` are procedures with tests, and on
+       the tables of a ``mod`` run at tt they gave its means and power to the last printed digit.
      - ``tests/post.test``, ``tests/conversion.test``.
    * - R23
-     - An unknown decision counted as a kept bit, so an all-unknown comparator ended at 11111 with no
-       unknown output. The testbench took ``done`` at or before clock 42, never checked ``cal`` on the third
-       edge, and had no reset in the settle clocks, on the ``done`` edge or as a glitch.
+     - An unknown decision counted as a kept bit, so an all-unknown comparator ended at 11111 with no unknown
+       output. The testbench took ``done`` at or before clock 42, never checked ``cal`` on the third edge,
+       and had no reset in the settle clocks, on the ``done`` edge or as a glitch.
      - minor
      - Each bit is assigned from its vote, so an unknown reaches the code. The bench checks ``cal`` on edge 3
        and ``done`` on edge 42 exactly, and adds the three resets and an unknown decision.
      - ``logic`` bench (``logic_bench``); the ``unknown`` case fails on the previous RTL.
    * - R24
-     - The SNDR estimator read a tone between bins low (6.5 dB at a true 90 dB, bin 83.5), because its
-       window leaked -84.6 dBc there.
+     - The SNDR estimator read a tone between bins low (6.5 dB at a true 90 dB, bin 83.5), because its window
+       leaked -84.6 dBc there.
      - moderate
-     - A seven-term Blackman-Harris window, whose leakage is below -160 dBc between bins. A tone at bin
-       23.5 with a true 100 dB reads 100.38 dB.
+     - A seven-term Blackman-Harris window, whose leakage is below -160 dBc between bins. A tone at bin 23.5
+       with a true 100 dB reads 100.38 dB.
      - ``tests/test_sndr.py`` (off-bin stream in ``tests/cases/``).
    * - R25
-     - Documents contradicted each other or named no run: the sweep record and the README on what was rerun,
-       the logic note and the README on the planted fault, the README and the corners note on the crossed
-       corners, two costs of a ``cal`` run, figures without a run, a project row called a stretch row, a hand
-       copy of the locked corners, and notes that had grown to 17,800 words of history.
+     - Documents contradicted each other or named no run, a project row was called a stretch row, and
+       ``lib/cresmo/corner.tcl`` held a hand copy of the locked corners.
      - minor
-     - Each note holds the present design's failures with cause and fix, each review cell a few lines, the
-       corners come from the locked limits file, and every figure in the README names its run.
-     - Reading of ``README.md``, ``doc/notes/`` and this table.
+     - The corners come from the locked limits, the sweep report calls project rows project rows, and the
+       README, the logic note and the corners note say what was run. The notes are not yet cut to the
+       present design's failures, and review cells R4 to R7 are still paragraphs.
+     - Reading of ``README.md`` and ``doc/notes/``; ``tests/test_mc_report.py``.

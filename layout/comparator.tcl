@@ -4,9 +4,8 @@ load comparator_cells -silent
 
 # placement
 # rows from the bottom, each device as {name width length left gate right}. Every
-# device is one finger, so each input pair of nf = 2 is drawn as two and each pfet
-# capacitor of nf = 4 as four, which LVS merges back. The capacitors of fa and fb are
-# interleaved about the axis, and the 1.1 um gaps beside the latch pmos keep their gate
+# device is one finger, so each input pair, tail and capacitor of nf = 2 is drawn as two,
+# which LVS merges back. The gaps beside the pfet capacitors of row 4 keep their gate
 # stubs clear of the tail and dummy stubs that rise from row 3.
 set unit {0.84 0.15}
 proc units {count net gate} {
@@ -39,21 +38,20 @@ set rows [list \
   } 0.79] \
   [list nfet_01v8 {
     {M62 0.42 0.15 vss outa ia} {M18 2 0.2 outa outb fa}
-    {M13 2 0.15 tail lat vss} {M80 2 0.15 vss lat tailr}
+    {M13a 2 0.15 tail lat vss} {M13b 2 0.15 vss lat tail}
     {M19 2 0.2 fb outa outb} {M64 0.42 0.15 ib outb vss}
   }] \
   [list nfet_01v8_lvt {
     {M9 4 0.15 refn calb rn} {M11 4 0.15 rn calr vcm} {D1 3 0.5 vss vss vss}
-    {M14a 3 0.5 fa inp tail} {M15a 3 0.5 fb inn tail} {M16a 3 0.5 fa rn tailr} {M17a 3 0.5 fb rp tailr}
-    {M17b 3 0.5 tailr rp fb} {M16b 3 0.5 tailr rn fa} {M15b 3 0.5 tail inn fb} {M14b 3 0.5 tail inp fa}
+    {M14a 3 0.5 fa inp tail} {M15a 3 0.5 fb inn tail} {M16a 3 0.5 fa rn tail} {M17a 3 0.5 fb rp tail}
+    {M17b 3 0.5 tail rp fb} {M16b 3 0.5 tail rn fa} {M15b 3 0.5 tail inn fb} {M14b 3 0.5 tail inp fa}
     {D2 3 0.5 vss vss vss} {M7 4 0.15 vcm calr rp} {M5 4 0.15 rp calb refp}
   }] \
   [list pfet_01v8_lvt {
-    {M10 8 0.35 refn calr rn} {M12 8 0.35 rn calb vcm}
-    {M78a 7.5 0.5 vdd fa vdd} {M79a 7.5 0.5 vdd fb vdd} {M78b 7.5 0.5 vdd fa vdd} {M79b 7.5 0.5 vdd fb vdd}
-    {gap 1.1} {M20 2 0.35 outa outb vdd} {M21 2 0.35 vdd outa outb} {gap 1.1}
-    {M79c 7.5 0.5 vdd fb vdd} {M78c 7.5 0.5 vdd fa vdd} {M79d 7.5 0.5 vdd fb vdd} {M78d 7.5 0.5 vdd fa vdd}
-    {M8 8 0.35 vcm calb rp} {M6 8 0.35 rp calr refp}
+    {M78a 10 0.5 vdd fa vdd} {M78b 10 0.5 vdd fa vdd} {gap 1.3}
+    {M10 8 0.35 refn calr rn} {M12 8 0.35 rn calb vcm} {M20 2 0.35 outa outb vdd}
+    {M21 2 0.35 vdd outa outb} {M8 8 0.35 vcm calb rp} {M6 8 0.35 rp calr refp}
+    {gap 1.3} {M79b 10 0.5 vdd fb vdd} {M79a 10 0.5 vdd fb vdd}
   }] \
   [list pfet_01v8 {
     {M24 3 0.15 fa lat vdd} {M22 1 0.15 outa lat vdd} {M63 0.84 0.15 vdd outa ia} {gap 1.58}
@@ -73,7 +71,7 @@ set rows [list \
 set columns {
   ia -17.2 cal -16.2 calb -15.2 t4b -14.2 t4 -13.2 t3b -12.2 t3 -11.2 vcm -11.2
   t2b -10.2 t2 -9.2 fa -9.2 t1b -8.2 t1 -7.2 rn -7.2 t0b -6.2 t0 -5.2 outa -5.2 refn -4.2
-  sqb -3.2 d -2.2 tailr -2.2 vss -1.0 lat 0.0 vdd 1.0 dummy 2.2 tail 2.2 sq 3.2 refp 4.2 outb 5.2
+  sqb -3.2 d -2.2 vss -1.0 lat 0.0 vdd 1.0 dummy 2.2 tail 2.2 sq 3.2 refp 4.2 outb 5.2
   t0r 6.2 rp 7.2 t1r 8.2 fb 9.2 t2r 10.2 t3r 12.2 t4r 14.2 calr 15.2 ib 17.2
 }
 

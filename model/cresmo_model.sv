@@ -31,7 +31,7 @@ module cresmo_model;
     real gain_u, gain_x1, gain_x2;
     real threshold [4];
     real offset [4];
-    real step_error, leak_error, int1_offset;
+    real step_error;
     real ota1_gain_db, ota1_swing_db, ota2_gain_db, ota2_swing_db;
     real input_sigma, int2_sigma, adder_sigma;
 
@@ -126,14 +126,10 @@ module cresmo_model;
         gain_u = get("adder_gain_u");
         gain_x1 = get("adder_gain_x1");
         gain_x2 = get("adder_gain_x2");
-        // the int1 steps are taken against the source and referred to this model's finite-gain step,
-        // so they hold the input tracking error too; they give an error of the whole charge and a share
-        // of x1 that the finite-gain leak does not lose. Their error of the input alone is left out,
-        // because the units of the int1 deck are other draws than those of the caps deck, which
-        // perturbs each step by about as much as that error (doc/notes/model.md)
+        // the int1 step is taken against the source, so its error holds the input tracking error too,
+        // and it scales the whole charge: on the input alone it would move the DC means, which the
+        // transistors do not show
         step_error = get("int1_step_error");
-        leak_error = get("int1_leak_error");
-        int1_offset = get("int1_offset_v");
         ota1_gain_db = get("ota1_gain_db");
         ota1_swing_db = get("ota1_gain_swing_db");
         ota2_gain_db = get("ota2_gain_db");
@@ -149,12 +145,9 @@ module cresmo_model;
         for (int k = 0; k < 4; k++)
             offset[k] = (2.0 * uniform() - 1.0) * get("offset_bound");
 
-        // noise a clock: kT/C of phi1 on both sides, and the noise that phi2 leaves across the units
-        // from .noise of the integrating network (an estimate, because ngspice's transient is silent),
-        // its folded part as it is and its in-band part raised to the same in-band power when white
-        input_sigma = $sqrt(2.0 * BOLTZMANN * get("kelvin") / c_dac_total
-                            + get("int1_noise_fold_v2")
-                            + get("int1_noise_band_v2") * get("oversampling"));
+        // noise a clock: kT/C on both sides in both phases, ota1 white over the band (an estimate)
+        input_sigma = $sqrt(4.0 * BOLTZMANN * get("kelvin") / c_dac_total
+                            + get("ota1_noise_v2") * get("oversampling"));
         int2_sigma = $sqrt(4.0 * BOLTZMANN * get("kelvin") / c_s2);
         adder_sigma = $sqrt(2.0 * BOLTZMANN * get("kelvin") / get("adder_c_total"));
 
@@ -187,8 +180,7 @@ module cresmo_model;
             sampled = u + input_sigma * gauss();
             x1_next = integrate(x1, c_dac_total / c_i1,
                                 inverse_gain(ota1_gain_db, ota1_swing_db, x1),
-                                (1.0 + step_error) * (sampled - reference * feedback))
-                      + leak_error * x1 + int1_offset;
+                                (1.0 + step_error) * (sampled - reference * feedback));
             x2_next = integrate(x2, c_s2 / c_i2,
                                 inverse_gain(ota2_gain_db, ota2_swing_db, x2),
                                 x1 + int2_sigma * gauss());

@@ -26,10 +26,7 @@ xcref1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcref2 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcref3 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xcref4 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-* bottom plates on vrefn until drawn: 5 x 39.1 ff, 50 x 50 um at 12.37 af/um2 and 41 af/um
-cb_vrefn vrefn vss 195.5f
 xccm0 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xccm1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 xccm2 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-* the vcm units have their bottom plates on vss
 .ends

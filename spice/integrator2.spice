@@ -4,9 +4,6 @@
 * 6/12 um gates: 1.9 kohm at 0.9 v at ss_cold, so two in series with cs2 settle to 0.2 % in 6 ns, where 2/4 um left 3 %
 xcs2p topp botp sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xcs2n topn botn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-* bottom plates until drawn, 10.8 x 10.8 um at 12.37 af/um2 and 41 af/um
-cb_botp botp vss 3.21f
-cb_botn botn vss 3.21f
 xbot_p1pn botp p1d x1p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbot_p1pp botp p1db x1p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbot_p1nn botn p1d x1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -29,8 +26,6 @@ xci0p sump x2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci1p sump x2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci0n sumn x2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xci1n sumn x2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
-cb_x2p x2p vss 6.42f
-cb_x2n x2n vss 6.42f
 
 * reset across ci2 while cal is high
 xreset_pn sump cal x2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

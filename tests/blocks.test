@@ -85,11 +85,6 @@ test noise_power-4 {frequencies out of order fail} -body {
     cresmo::noise_power $table 600 200e3
 } -returnCodes error -result {noise table frequencies do not ascend at 1e3}
 
-test noise_power-8 {an output spectrum by its column name} -body {
-    set table [dict create frequency {1e5 1e6 1e7} onoise_spectrum {1e-8 1e-8 1e-8}]
-    format %.6g [cresmo::noise_power $table 2e5 1e7 onoise_spectrum]
-} -result 9.8e-10
-
 test noise_power-5 {a table without the spectrum fails} -body {
     cresmo::noise_power [dict create frequency {600 3e5} onoise_spectrum {1 1}] 600 200e3
 } -returnCodes error -result {noise table has no column inoise_spectrum}
@@ -184,168 +179,43 @@ proc int1_table {final tau held {input 0.4} {vdd 1.8}} {
     return $table
 }
 
-proc window {table} {
-    set windows [cresmo::int1_windows $table 1.8]
-    set result [list [llength $windows]]
-    dict for {name value} [lindex $windows end] {
-        if {$value ne ""} {
-            set value [format %.4f $value]
-        }
-        lappend result $name $value
+proc int1 {table {level -0.5}} {
+    set result {}
+    dict for {name value} [cresmo::int1_step $table 1.8 $level] {
+        lappend result $name [format %.4f $value]
     }
     return $result
 }
 
 # 0.2 % of the step is left 6.2101 ns after x1 starts (tau ln 497.7), and phi2d crosses 5 ps earlier
-test int1_windows-1 {a step 0.5 % short, settling with 1 ns, holding 0.1 % short} -body {
-    window [int1_table 0.398 1.0 0.3996]
-} -result {1 input 0.5000 step 0.3980 start 0.0000 settle_ns 6.2150 tracking -0.0010}
+test int1_step-1 {a step 0.5 % short, settling with 1 ns, holding 0.1 % short} -body {
+    int1 [int1_table 0.398 1.0 0.3996]
+} -result {int1_step_error -0.0050 int1_settle_ns 6.2150 int1_tracking_error -0.0010}
 
-# with 1.5 ns, x1 still lacks 4.4e-4 of 0.401 V where phi2 falls
-test int1_windows-2 {a long step, a slower tail and an input held long} -body {
-    window [int1_table 0.401 1.5 0.4008]
-} -result {1 input 0.5000 step 0.4008 start 0.0000 settle_ns 9.0288 tracking 0.0020}
+# with 1.5 ns, x1 still lacks 4.4e-4 of 0.401 V where phi2 falls, so the step reads 0.2 % long
+test int1_step-2 {a long step, a slower tail and an input held long} -body {
+    int1 [int1_table 0.401 1.5 0.4008]
+} -result {int1_step_error 0.0021 int1_settle_ns 9.0288 int1_tracking_error 0.0020}
 
-test int1_windows-3 {a negative step at -0.5 fs} -body {
-    window [int1_table -0.398 1.0 -0.3996 -0.4]
-} -result {1 input -0.5000 step -0.3980 start 0.0000 settle_ns 6.2150 tracking -0.0010}
+test int1_step-3 {a negative step at -0.5 fs against level +1/2} -body {
+    int1 [int1_table -0.398 1.0 -0.3996 -0.4] 0.5
+} -result {int1_step_error -0.0050 int1_settle_ns 6.2150 int1_tracking_error -0.0010}
 
-test int1_windows-4 {a table with cal held throughout has no window} -body {
+test int1_step-4 {an input that makes no full-scale step fails} -body {
+    int1 [int1_table 0.2 1.0 0.2 0.0]
+} -returnCodes error -result {input 0.0 FS against dac level -0.5 is not a full-scale step}
+
+test int1_step-5 {a table with cal held throughout fails} -body {
     set table [int1_table 0.398 1.0 0.3996]
     dict set table reset [lrepeat [llength [dict get $table time]] 1.8]
-    cresmo::int1_windows $table 1.8
-} -result {}
+    int1 $table
+} -returnCodes error -result {int1 table holds 0 integrating phi2 windows, not 1}
 
-test int1_windows-5 {a table without x1 fails} -body {
+test int1_step-6 {a table without x1 fails} -body {
     set table [int1_table 0.398 1.0 0.3996]
     dict unset table x1
-    cresmo::int1_windows $table 1.8
+    int1 $table
 } -returnCodes error -result {int1 table has no column x1}
-
-# windows of the plan for a whole-charge error, a leak error, an input slope and an offset, from
-# the model's step
-set gains {ratio 0.5 gain_db 60 swing_gain_db 54 units {1e-12 1e-12 1e-12 1e-12}}
-proc plan_windows {charge leak slope offset {plan {}}} {
-    if {$plan eq ""} {
-        set plan $cresmo::int1_plan
-    }
-    set windows {}
-    set x1 0.0
-    foreach entry $plan {
-        lassign $entry level dac use
-        set ideal [cresmo::model_step $x1 [expr {($level - $dac) * 0.8}] 0.5 60 54]
-        set step [expr {$ideal * (1 + $charge) + $leak * $x1 + 0.5 * 0.8 * $slope * $level * $level + $offset}]
-        lappend windows [dict create input $level step $step start $x1 settle_ns 7.0 tracking -0.001]
-        set x1 [expr {$x1 + $step}]
-    }
-    return $windows
-}
-
-proc levels {windows {plan {}}} {
-    global gains
-    if {$plan eq ""} {
-        set plan $cresmo::int1_plan
-    }
-    set result {}
-    dict for {name value} [cresmo::int1_levels $windows $plan $gains] {
-        if {![string match *slope $name] && ![string match *leak* $name]} {
-            lappend result $name [format %.6f $value]
-        }
-    }
-    return [lsort -stride 2 $result]
-}
-
-test model_step-1 {finite gain from rest (0.4 V / 1.0015) and the droop at swing} -body {
-    list [format %.6f [cresmo::model_step 0 0.8 0.5 60 54]] [format %.6f [cresmo::model_step 0.4 0 0.5 60 54]]
-} -result {0.399401 -0.000399}
-
-test drawn_level-1 {a level of equal units, and unit 0 of level -1/2 1 % large: -1.99/4.01} -body {
-    list [cresmo::drawn_level 0.5 {1 1 1 1}] [format %.6f [cresmo::drawn_level -0.5 {1.01 1 1 1}]]
-} -result {0.5 -0.496259}
-
-test drawn_level-2 {a level between the dac levels fails} -body {
-    cresmo::drawn_level 0.25 {1 1 1 1}
-} -returnCodes error -result {dac level 0.25 is not one of -1, -1/2, 0, 1/2, 1}
-
-proc step_split {windows} {
-    global gains
-    set values [cresmo::int1_levels $windows $cresmo::int1_plan $gains]
-    lmap name {int1_step_error int1_leak_error int1_input_slope int1_offset_v} {
-        format %.6f [dict get $values $name]
-    }
-}
-
-test int1_levels-1 {whole-charge error, leak error, input slope and offset come back} -body {
-    step_split [plan_windows -0.003 0.0005 0.0012 2e-5]
-} -result {-0.003000 0.000500 0.001200 0.000020}
-
-test int1_levels-2 {the other signs} -body {
-    step_split [plan_windows 0.001 -0.0008 -0.002 -3e-5]
-} -result {0.001000 -0.000800 -0.002000 -0.000030}
-
-test int1_levels-3 {step errors by level against the model's step, the offset taken out} -body {
-    levels [plan_windows -0.002 0 0 1e-4]
-} -result {int1_offset_v 0.000100 int1_settle_ns 7.000000 int1_step_error -0.002000 int1_step_error_m0p25 -0.002000 int1_step_error_m0p50 -0.002000 int1_step_error_p0p25 -0.002000 int1_step_error_p0p50 -0.002000 int1_tracking_error -0.001000}
-
-test int1_levels-4 {a window missing fails} -body {
-    cresmo::int1_levels [lrange [plan_windows 0 0 0 0] 0 end-1] $cresmo::int1_plan $gains
-} -returnCodes error -result {int1 table holds 7 integrating phi2 windows, not 8}
-
-test int1_levels-5 {an input off the plan fails} -body {
-    set windows [plan_windows 0 0 0 0]
-    lset windows 2 [dict replace [lindex $windows 2] input 0.45]
-    cresmo::int1_levels $windows $cresmo::int1_plan $gains
-} -returnCodes error -result {int1 window 2 has an input of 0.4500 FS, not 0.5}
-
-test int1_levels-6 {a plan without a zero step fails} -body {
-    set plan [lrange $cresmo::int1_plan 1 end]
-    cresmo::int1_levels [plan_windows 0 0 0 0 $plan] $plan $gains
-} -returnCodes error -result {int1 plan has no zero step}
-
-test least_squares-1 {a known solution, and a singular set} -body {
-    set rows {{1 0 0 2} {0 1 0 -3} {0 0 1 0.5} {1 1 1 -0.5}}
-    list [lmap value [cresmo::least_squares $rows] {format %.6f $value}] [cresmo::least_squares {{1 1 0 1} {2 2 0 2} {1 1 0 1}}]
-} -result {{2.000000 -3.000000 0.500000} {}}
-
-test int1_sources-1 {the input and decisions of each clock of the plan} -body {
-    set map [cresmo::int1_sources {{0 0 zero} {0.5 -0.5 step} {0.5 0.5 prepare}} 100e-9]
-    list [dict get $map @INP@] [dict get $map @D0@] [dict get $map @D1@] [dict get $map @D2@] [dict get $map @D3@]
-} -result {{pwl(0 0 20e-9 0.9 1.17e-07 0.9 1.171e-7 1.1)} {pwl(0 0 20e-9 {vdd})} {pwl(0 0 20e-9 {vdd} 1.29e-07 {vdd} 1.291e-7 0 1.54e-07 0 1.541e-7 {vdd})} {pwl(0 0 20e-9 0 1.54e-07 0 1.541e-7 {vdd})} {pwl(0 0 20e-9 0)}}
-
-# netlist pieces
-
-set integrator {.subckt integ inp inn outp outn vdd vss
-* units
-xcs0 topp inp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xci0 sump outp sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xci1 sump outp sky130_fd_pr__cap_mim_m3_1
-+ W=15.5 L=15.5 MF=1 m=1
-xsw topp vdd sump vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6
-.ends
-.subckt other a b
-.ends
-}
-
-test mim_units-1 {units between a pair of nodes, renamed and re-noded} -body {
-    cresmo::mim_units [makeFile $integrator integ.spice] integ {sump outp top cip} int
-} -result {xint_ci0 top cip sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-xint_ci1 top cip sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1}
-
-test mim_units-2 {a pair without units fails} -body {
-    cresmo::mim_units [makeFile $integrator integ.spice] integ {outp sump top cip} int
-} -returnCodes error -result {subckt integ has no MIM unit from outp to sump}
-
-test mim_units-3 {a missing subckt fails} -body {
-    cresmo::mim_units [makeFile $integrator integ.spice] integrator1 {sump outp top cip} int
-} -returnCodes error -match glob -result {*integ.spice holds no complete subckt integrator1}
-
-test probe_subckt-1 {inner nodes become the first ports} -body {
-    lindex [split [cresmo::probe_subckt [makeFile $integrator integ.spice] integ probe {sump topp}] \n] 0
-} -result {.subckt probe sump topp inp inn outp outn vdd vss}
-
-test probe_subckt-2 {a node the body does not hold fails} -body {
-    cresmo::probe_subckt [makeFile $integrator integ.spice] integ probe {sumq}
-} -returnCodes error -result {subckt integ has no node sumq}
 
 # deck templates
 

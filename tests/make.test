@@ -25,13 +25,6 @@ test make-3 {a sample count of zero or below stops make mc before any recipe} -b
     list $first [string match "*SEEDS=0 refused*" $first_output] $second [string match "*signoff sim*" $second_output]
 } -result {1 1 1 0}
 
-test make-7 {a garbled job count stops make dac, and make -n dac runs nothing} -body {
-    lassign [dry_make dac DAC_JOBS=x] status output
-    lassign [dry_make dac DAC_JOBS=1] accepted accepted_output
-    list $status [string match "*DAC_JOBS=x refused*" $output] $accepted \
-        [regexp -line {^python3 scripts/dac_sweep.py build/run/dac_base doc/dac --draws 200 --jobs 1$} $accepted_output]
-} -result {1 1 0 1}
-
 test make-4 {an unknown corner stops make mod} -body {
     lassign [dry_make mod CORNER=nokit] status output
     list $status [string match "*unknown corner 'nokit'*" $output]

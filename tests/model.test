@@ -8,9 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ideal {
     cdac0 1e-12 cdac1 1e-12 cdac2 1e-12 cdac3 1e-12 ci1 8e-12 cs2 0.25e-12 ci2 0.5e-12
     adder_gain_u 0.1 adder_gain_x1 0.4 adder_gain_x2 0.4 adder_c_total 1.35e-12
-    int1_step_error 0 int1_leak_error 0 int1_input_slope 0 int1_offset_v 0 int1_tracking_error 0 int1_settle_ns 7
-    ota1_gain_db 80 ota1_gain_swing_db 70 ota2_gain_db 80 ota2_gain_swing_db 70
-    int1_noise_band_v2 1e-12 int1_noise_fold_v2 1e-9
+    int1_step_error 0 int1_tracking_error 0 int1_settle_ns 7
+    ota1_gain_db 80 ota1_gain_swing_db 70 ota2_gain_db 80 ota2_gain_swing_db 70 ota1_noise_v2 1e-10
     tap_inner 0.025 tap_outer 0.075
 }
 
@@ -45,18 +44,6 @@ test seed-1 {sample seed, or 1 without one} -body {
     array set ::env $saved
     list $sampled $nominal
 } -result {7 1}
-
-test noise_seeds-1 {the sample's seed alone, or seeds 1 to 3 without a sample} -body {
-    set saved [array get ::env SIGNOFF_SEED]
-    set ::env(SIGNOFF_SEED) 7
-    set sampled [cresmo::noise_seeds]
-    set ::env(SIGNOFF_SEED) ""
-    set empty [cresmo::noise_seeds]
-    unset ::env(SIGNOFF_SEED)
-    set nominal [cresmo::noise_seeds]
-    array set ::env $saved
-    list $sampled $empty $nominal
-} -result {7 {1 2 3} {1 2 3}}
 
 # parameter file
 
@@ -93,7 +80,7 @@ test model-2 {x1 steps by k1 times the input less the level} -body {
 } -result 1
 
 test model-3 {one dac unit a fifth small moves the output code's mean} -body {
-    set blocks [dict replace $ideal cdac3 0.8e-12 int1_noise_band_v2 0 int1_noise_fold_v2 0]
+    set blocks [dict replace $ideal cdac3 0.8e-12 ota1_noise_v2 0]
     set table [model_case dac $blocks [dict create clocks 288 seed 1 dc 0.35]]
     # the loop balances the drawn units, so the code, which counts them as equal, reads off
     set mean [cresmo::sinc2_mean [dict get $table level] 32 256]
@@ -105,21 +92,6 @@ test model-3 {one dac unit a fifth small moves the output code's mean} -body {
     }
     list [expr {abs($mean - 0.35) > 0.005}] $off_grid
 } -result {1 0}
-
-test model-6 {a leak error adds its share of x1 a clock, either sign} -body {
-    set x1 {}
-    foreach leak {0 0.005 -0.005} {
-        set table [model_case leak[string map {. p - m} $leak] [dict replace $ideal int1_leak_error $leak] \
-            [dict create clocks 3 seed 1 dc 0.25]]
-        lappend x1 [lrange [dict get $table x1] 1 2]
-    }
-    # same seed and decisions: the second update differs by the leak times the first x1, to the
-    # six digits that the model writes
-    lassign $x1 plain up down
-    list [expr {abs([lindex $up 1] - [lindex $plain 1] - 0.005 * [lindex $plain 0]) < 1e-6}] \
-        [expr {abs([lindex $down 1] - [lindex $plain 1] + 0.005 * [lindex $plain 0]) < 1e-6}] \
-        [expr {abs([lindex $plain 0]) > 0.09}]
-} -result {1 1 1}
 
 test model-4 {missing parameter fails} -body {
     model_case missing [dict remove $ideal ci2] [dict create clocks 8 seed 1 dc 0]
@@ -136,7 +108,7 @@ test model-5 {garbled parameter file fails} -body {
         [dict create clocks 8 seed 1 dc 0]
 } -returnCodes error -match glob -result {model run failed*}
 
-foreach name {dc0p35 dcm0p35 step dac leak0 leak0p005 leakm0p005 missing garbled bad.txt} {
+foreach name {dc0p35 dcm0p35 step dac missing garbled bad.txt} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -37,10 +37,33 @@ xr2n b2n unit_return
 xr3p b3p unit_return
 xr3n b3n unit_return
 
-* ci1, cs2 and ci2 as the integrators draw them
-@INTEGRATOR_UNITS@
+* ci1, eight units each side
+xci0p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci1p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci2p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci3p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci4p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci5p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci6p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci7p top ci1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci0n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci1n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci2n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci3n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci4n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci5n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci6n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xci7n top ci1n sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xrci1p ci1p unit_return
 xrci1n ci1n unit_return
+
+* cs2 and ci2 as integrator2 orders them
+xcs2p top cs2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
+xcs2n top cs2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
+xci20p top ci2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
+xci21p top ci2p sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
+xci20n top ci2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
+xci21n top ci2n sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=1 m=1
 xrcs2p cs2p unit_return
 xrcs2n cs2n unit_return
 xrci2p ci2p unit_return

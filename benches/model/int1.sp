@@ -1,4 +1,4 @@
-first integrator, full-scale dac steps at four input levels after the shortest start-up
+first integrator, one full-scale dac step at +0.5 fs after the shortest start-up
 
 .include @HEADER@
 .include @NETLIST@
@@ -25,21 +25,18 @@ iref vdd ibias pwl(0 0 20n 20u)
 vclk clk_src 0 pulse(0 {vdd} 17.5n 100p 100p 12.4n 25n)
 rclk clk_src clk 50
 
-* input through 200 ohm per side and the dac level of each clock, from the plan of the model's blocks
-vinp inp_src 0 @INP@
-vinn inn_src 0 @INN@
+* input at +0.5 fs through 200 ohm per side, dac level -1/2 (d0 alone high) throughout
+vinp inp_src 0 pwl(0 0 20n 1.1)
+vinn inn_src 0 pwl(0 0 20n 0.7)
 rinp inp_src inp 200
 rinn inn_src inn 200
-vd0 d0_src 0 @D0@
-vd1 d1_src 0 @D1@
-vd2 d2_src 0 @D2@
-vd3 d3_src 0 @D3@
+vd0 d0_src 0 pwl(0 0 20n {vdd})
 rd0 d0_src d0 100
-rd1 d1_src d1 100
-rd2 d2_src d2 100
-rd3 d3_src d3 100
+rd1 0 d1 100
+rd2 0 d2 100
+rd3 0 d3 100
 
-* cal holds both integrators in reset until just after phi2 falls, so the next phi2 integrates
+* cal holds both integrators in reset until just after phi2 falls, so the next phi2 is the step
 vcal cal_src 0 pwl(0 0 20n {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 rcal cal_src cal 100
 
@@ -57,9 +54,7 @@ cqn qn 0 100f
 .control
 set num_threads=1
 save p1 p2 p2d cal x1p x1n inp_src inn_src xint1.topp xint1.topn xint1.xdac0.botp xint1.xdac0.botn
-* a 0.2 ns step limit: the default of 50 ps set a third of the time points, and lifting it moved no
-* step error by more than 0.003 % at tt
-tran 50p @STOP@ 0 0.2n
+tran 50p @STOP@
 let x1 = v(x1p) - v(x1n)
 let x1_common = (v(x1p) + v(x1n))/2
 let sampled = (v(xint1.topp) - v(xint1.xdac0.botp)) - (v(xint1.topn) - v(xint1.xdac0.botn))

@@ -23,15 +23,6 @@ proc cresmo::model_seed {} {
     return 1
 }
 
-# noise seeds of a model bench run: the sample's own seed under mismatch, and seeds 1 to 3 without
-# it, whose mean SNDR the nominal row takes, because one draw spreads by about a decibel
-proc cresmo::noise_seeds {} {
-    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
-        return [list $::env(SIGNOFF_SEED)]
-    }
-    return {1 2 3}
-}
-
 proc cresmo::write_parameters {path parameters} {
     set channel [open $path w]
     dict for {name value} $parameters {

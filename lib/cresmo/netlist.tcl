@@ -23,10 +23,9 @@ proc cresmo::mos_fields {line} {
 }
 
 # parallel MOS capacitors of a subcircuit (drain tied to source, same model, gate, body, width
-# and length) become one instance with m and mult, at the place of the first; its junction
-# areas and perimeters are the group's mean, so the total is kept. The kit scales mismatch by
-# 1/sqrt(l*w*mult) and m does not set mult, so a merged device written with m alone would draw
-# the mismatch of one unit. Transistors keep one instance a finger.
+# and length) become one instance with m, at the place of the first; its junction areas and
+# perimeters are the group's mean, so the total is kept. Transistors keep one instance a finger,
+# because ngspice drew no mismatch for the merged input pairs of the first comparator.
 proc cresmo::merge_parallel {text} {
     set lines [split $text \n]
     foreach line $lines {
@@ -88,13 +87,12 @@ proc cresmo::merged_line {group} {
         dict set parameters $key [format %.6g [expr {$sum / $total}]]
     }
     dict unset parameters m
-    dict unset parameters mult
     set words [concat [list $name] $terminals [list $model]]
     dict for {key value} $parameters {
         lappend words $key=$value
     }
     if {$total > 1} {
-        lappend words mult=$total m=$total
+        lappend words m=$total
     }
     return [join $words " "]
 }

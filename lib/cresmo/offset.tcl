@@ -69,35 +69,3 @@ proc cresmo::trim_shifts {flips codes} {
     return [dict create low $low high $high range [expr {min($low, $high)}] \
                 step [expr {(double($flip_highest) - $flip_lowest) / ($code_highest - $code_lowest)}]]
 }
-
-# flip bracket of a search whose inputs come in any order, such as a bisection
-proc cresmo::search_bracket {inputs decisions} {
-    check_pairs $inputs $decisions
-    set pairs [lsort -real -index 0 [lmap input $inputs decision $decisions {list $input $decision}]]
-    set previous {}
-    foreach pair $pairs {
-        if {$previous ne "" && [lindex $pair 0] == [lindex $previous 0]} {
-            error "input [lindex $pair 0] was decided twice"
-        }
-        set previous $pair
-    }
-    flip_bracket [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]
-}
-
-# threshold error of a flip bracket against its tap, less the offset bracket that calibration
-# trims away: the end of the error's interval farther from zero
-proc cresmo::threshold_error {bracket reference tap} {
-    foreach value [concat $bracket $reference [list $tap]] {
-        if {![string is double -strict $value]} {
-            error "'$value' is not a number"
-        }
-    }
-    if {[llength $bracket] != 2 || [llength $reference] != 2} {
-        error "a bracket needs two inputs"
-    }
-    lassign $bracket below above
-    lassign $reference reference_below reference_above
-    set low [expr {$below - $tap - $reference_above}]
-    set high [expr {$above - $tap - $reference_below}]
-    return [expr {abs($low) > abs($high) ? $low : $high}]
-}

@@ -84,19 +84,39 @@ mode of calibration, which covers the shift of the means but not the worst clock
 rules, an LVS match for both cells, a decision time of one comparator at 5 mV overdrive of at most 2.45 ns
 (ss_hot, row `decision_time` of that configuration) and a tap ratio of 0.025641 (2/78 within 1 %) at tt, ss_cold, ss_hot
 and ff_hot, and the planted layout fault caught. The crossed corners beyond the locked four were run outside
-CI, and every figure held its limit there (`doc/notes/corners.md`).
+CI for `ota1`, `ota2`, `int1`, `trim` and the decision bench, and every figure of those benches held its
+limit there. `cal` and `mod` were not run at the crossings (`doc/notes/corners.md`).
 
 The model's SNDR at -6 dBFS, worst of ten mismatch samples, was 84.52 dB at tt, 84.76 at ss_cold, 83.92 at
-ss_hot and 84.46 at ff_hot, and 86.50 dB at tt without mismatch (`model` bench, same run). Its in-band noise
-is about -92 dBFS, set by kT/C and the estimate of `ota1` noise, and its largest in-band tone lies near
--105 dBFS. The model leaves out clipping, slewing, reference noise and the comparators' decision noise, and
+ss_hot and 84.46 at ff_hot, and 86.50 dB at tt without mismatch (`model` bench, same run). With the
+estimator's present window (below), `signoff sim signoff/cresmo.toml model --corner tt --samples 0` on
+2026-12-21 gave 86.38 dB without mismatch, an in-band noise of -92.38 dBFS, set by kT/C and the estimate of
+`ota1` noise, a sum of the in-band harmonics of -102.96 dBFS and a largest in-band tone of -102.82 dBFS at
+164.6 kHz. The model leaves out clipping, slewing, reference noise and the comparators' decision noise, and
 draws the residual offsets within the 2 mV bound (`doc/notes/model.md`). Against the transistors at +0.35 FS,
 the model's rms of x1 lay 1.0 to 11.3 % above and its rms of the adder output 15.5 % below (ss_cold) to
 2.4 % above, and the sinc2 means agreed within 0.12 % FS. The four planted faults (the first integrator's
 switches, one Ca1 unit of the adder, an open via in the trim, and a majority threshold one vote low) were
-each caught by their rows. `make mc` has been run at three seeds, not 200, its model part again with the same command after the
-model's last change (`doc/mc/README.md`, and `signoff/pending` for the reason): every sample met every binding row, and no comparator lay outside the trim
-range before trim.
+each caught by their rows. `make mc` has been run at three seeds, not 200 (`signoff/pending` for the reason).
+Its record (`doc/mc/README.md`) was made at commit 1534ccb with uncommitted changes to the model, by the
+report script of that time, which called the project row `offset_before_trim` a stretch row: every sample met
+every binding row, and no comparator lay outside the trim range before trim.
+
+## Changes since that run
+
+The commits after f31f1b7 change no cell, netlist, layout or model. `cal_ctrl` now assigns each trim bit
+from its vote, so an unknown decision reaches the code, and its testbench checks `cal` on the third edge and
+`done` on the 42nd exactly, with resets in the settle clocks, on the `done` edge and as a glitch, and one
+unknown decision (`signoff sim signoff/cresmo.toml logic` on 2026-12-21: 278 checks, no failure). The stock
+flow places the pins on the top and bottom edges (`signoff sim signoff/cresmo.toml flow` on 2026-12-21: no
+routing violation, setup slack 7.08 ns, hold slack 0.21 ns). The SNDR estimator uses a seven-term
+Blackman-Harris window, the make targets check their arguments before any build, the measurement scripts of
+the benches have known-answer tests, the `int1` windows look for phi2d from the end of phi1, `make check`
+runs its two configurations side by side, and the `mod` runs of the corners other than ss_cold run at a lower
+priority. The whole of `.ci/run` was not run on this state. A rescaled front end and comparator that meet the
+review's margin targets in block runs are in the history (commits c7db49c, 719acc8 and 784aa88) but not in
+this landing, because with them the check took longer than CI's 120 minutes (`doc/notes/simulation.md`,
+R12 to R20 in `doc/design_review.rst`).
 
 ## Verification time
 
@@ -171,13 +191,7 @@ writes the spectrum to `build/run/model/spectrum.png`.
 `make mc SEEDS=200` runs `cal`, the sweep before trim and the model over that many mismatch samples at the four
 corners, and writes `doc/mc/README.md` with the distributions of residual offset, offset before trim,
 decision time and SNDR and the yield against each row, failures included (`scripts/mc_report.py`). The record
-there was made at three seeds on the cells before the first integrator was rescaled and the comparator given
-a tail for each input pair, by the report script of that time, which called the project row
-`offset_before_trim` a stretch row. It has not been run on the present cells.
-
-`make dac` runs the model over 200 draws of the four DAC units from the kit's MIM mismatch, at unit sizes of
-0.5 and 1.0 pF and amplitudes from -20 to -2 dBFS, with the other parameters from a `model` run at tt, and
-writes `doc/dac/README.md` and its plot (`scripts/dac_sweep.py`).
+there was made at three seeds, at commit 1534ccb with uncommitted changes to the model.
 
 `make help` lists the targets and their arguments, and `make clean` removes `build/`. Every argument of a
 target is checked while make reads the Makefile, so a refused value stops make before anything is built, and
@@ -212,4 +226,4 @@ line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failu
 | `scripts/` | the corner check of the make targets, the timing summary, the netlist merge, the SNDR estimator, the sweep report and the plots |
 | `tests/` | tcltest and unittest tests of the measurement code, the synthetic streams and cases they read (`tests/cases/`), and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots, the design review, the mismatch sweep record (`doc/mc/`), the DAC unit sweep (`doc/dac/`), and notes on each design failure met (`doc/notes/`) |
+| `doc/` | the datasheet and its plots, the design review, the mismatch sweep record (`doc/mc/`), and notes on each design failure met (`doc/notes/`) |

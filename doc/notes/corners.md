@@ -17,9 +17,8 @@ the other blocks are schematics. None of these runs has mismatch.
 ## Results
 
 Each block's shortest bench was run once at every crossing (`make crossed BENCH=ota1`, `ota2`, `int1`,
-`trim` and `decision`, 2026-12-20), on the cells as they were before the first integrator was rescaled and
-the comparator given a tail for each input pair. These runs have not been repeated on the present cells, and
-`cal` and `mod` were never run at the crossings. In those runs every figure held its limit. The worst of each
+`trim` and `decision`, 2026-12-20), on the present cells. `cal` and `mod` were never run at the crossings.
+In those runs every figure held its limit. The worst of each
 row is in bold.
 
 | Figure | Limit | `ff_hot_low` | `ss_cold_high` | `ff_cold_low` | `ss_cold_rc_low` | `ff_hot_rc_high` |
