@@ -57,9 +57,8 @@ foreach {name level} $inputs {
     close $channel
 }
 
-# runs, one ngspice thread each. A run at ss_cold takes about 1.6 times the CPU of one at another corner
-# and sets the wall time of the whole check, so the runs of the other corners give way to it; no figure
-# depends on the priority.
+# runs, one ngspice thread each. The runs at ss_cold were the slowest of the four corners in the check and
+# set its wall time, so the runs of the other corners give way to them; no figure depends on the priority.
 set niceness 5
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "ss_cold"} {
     set niceness 0
