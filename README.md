@@ -113,7 +113,9 @@ routing violation, setup slack 7.08 ns, hold slack 0.21 ns). The SNDR estimator 
 Blackman-Harris window, the make targets check their arguments before any build, the measurement scripts of
 the benches have known-answer tests, the `int1` windows look for phi2d from the end of phi1, `make check`
 runs its two configurations side by side, and the `mod` runs of the corners other than ss_cold run at a lower
-priority. The whole of `.ci/run` was not run on this state. A rescaled front end and comparator that meet the
+priority. The whole of `.ci/run` was not run on this state. On it, `signoff sim signoff/cresmo.toml mod
+--corner tt` (2026-12-21) gave 7.342 mW and a worst sinc2 error of 0.064 % FS with every row met, and the
+`model` bench at ss_cold gave 84.91 and 87.05 dB for mismatch samples 1 and 2. A rescaled front end and comparator that meet the
 review's margin targets in block runs are in the history (commits c7db49c, 719acc8 and 784aa88) but not in
 this landing, because with them the check took longer than CI's 120 minutes (`doc/notes/simulation.md`,
 R12 to R20 in `doc/design_review.rst`).
