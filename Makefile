@@ -125,7 +125,7 @@ plots: all
 	signoff sim build/run/plots_trim.toml trim_transfer --corner tt --samples 0 -j 1 --out build/run/plots_trim
 	python3 scripts/plot_datasheet.py trim build/run/plots_trim --png doc/plots/trim_transfer.png --table doc/plots/trim_transfer.txt
 	signoff sim signoff/cresmo.toml int1 --corner ss_hot --samples 0 -j 1 --out build/run/plots_int1
-	python3 scripts/plot_datasheet.py int1 build/run/plots_int1 --step 4 --png doc/plots/int1_step.png
+	python3 scripts/plot_datasheet.py int1 build/run/plots_int1 --step 5 --png doc/plots/int1_step.png
 
 # each bench once at every crossed corner, one ngspice run at a time
 CROSSED := ff_hot_low,ss_cold_high,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high

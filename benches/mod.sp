@@ -5,6 +5,7 @@ cresmo modulator at a dc input of @LEVEL@ full scale
 .include @ROOT@/spice/integrator1.spice
 .include @ROOT@/spice/integrator2.spice
 .include @ROOT@/spice/quantizer.spice
+.include @ROOT@/spice/decoupling.spice
 .include @ROOT@/spice/cresmo_core.spice
 
 * supply, references and input ramp up together

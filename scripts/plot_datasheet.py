@@ -22,6 +22,7 @@ FLIP_RESOLUTION_MV = 0.25
 SNDR_AMPLITUDE_DBFS = -6
 FULL_SCALE_V = 0.8
 SETTLING_BAND = 0.002
+SETTLED_LEAD = 1e-9
 FIGURE_SIZE = (8, 5)
 DPI = 100
 INK = "#1f4e79"
@@ -231,9 +232,11 @@ def integrating_windows(wave, vdd):
 def int1_step(run, png, step, corner="ss_hot"):
     folder = run_folder(run, "int1", corner)
     wave = read_wave(folder / "int1_wave.txt", ["x1", "phase2", "phase2d", "reset"])
-    settle_ns = log_figures(folder / "post.log").get("settle_ns")
-    if settle_ns is None:
-        raise PlotError(f"{folder / 'post.log'}: no settle_ns")
+    figures = log_figures(folder / "post.log")
+    for name in ("settle_ns", "window_ns"):
+        if name not in figures:
+            raise PlotError(f"{folder / 'post.log'}: no {name}")
+    settle_ns, window_ns = figures["settle_ns"], figures["window_ns"]
     limit_ns = specs()[0]["int1_settling"].maximum
     vdd = run_vdd(folder)
 
@@ -242,14 +245,16 @@ def int1_step(run, png, step, corner="ss_hot"):
         raise PlotError(f"step {step} asked for, {len(windows)} integrating phi2 windows found")
     rise, edge, hold = windows[step - 1]
     times, x1 = wave["time"], wave["x1"]
-    final = float(np.interp(hold, times, x1))
+
+    # the step's phi2 is stretched, and x1 is read as settled 1 ns before phi2 starts to fall
+    settled = float(np.interp(hold - SETTLED_LEAD, times, x1))
     start = float(np.interp(rise, times, x1))
-    swing = final - start
+    swing = settled - start
     if abs(abs(swing) - FULL_SCALE_V / 2) > 0.05 * FULL_SCALE_V:
         raise PlotError(f"phi2 window {step} moves x1 by {swing:.3f} V, not a full-scale step")
     band_mv = 1e3 * SETTLING_BAND * abs(swing)
 
-    shown = (times >= rise - 2e-9) & (times <= hold + 1.5e-9)
+    shown = (times >= rise - 2e-9) & (times <= edge + 1.6 * limit_ns * 1e-9)
     t_ns = (times[shown] - edge) * 1e9
     phase2 = wave["phase2"][shown] > vdd / 2
 
@@ -261,7 +266,7 @@ def int1_step(run, png, step, corner="ss_hot"):
                           color="#e3eef8", linewidth=0, label="phi2")
         axes.axvline(0, color=GREY, linewidth=0.8, linestyle=":")
         axes.axvline(limit_ns, color=MARK, linewidth=0.8, linestyle="--")
-        axes.axvline((hold - edge) * 1e9, color=GREY, linewidth=0.8, linestyle="-.")
+        axes.axvline(window_ns, color=GREY, linewidth=0.8, linestyle="-.")
         axes.grid(True, color="#dddddd", linewidth=0.5)
     upper.plot(t_ns, x1[shown], color=INK, linewidth=1.2, label="x1")
     upper.set_ylabel("x1, differential (V)")
@@ -269,22 +274,22 @@ def int1_step(run, png, step, corner="ss_hot"):
     upper.set_title(f"first integrator at {corner}, x1 step of {swing:+.3f} V after a full-scale DAC step "
                     f"(run's settle_ns {settle_ns:g})", fontsize=10)
 
-    error_mv = 1e3 * (x1[shown] - final)
-    lower.axhspan(-band_mv, band_mv, color="#f5d5d0", linewidth=0, label="0.2 % of the step")
+    error_mv = 1e3 * (x1[shown] - settled)
+    lower.axhspan(-band_mv, band_mv, color="#f5d5d0", linewidth=0, label="0.2 % of the settled step")
     lower.plot(t_ns, error_mv, color=INK, linewidth=1.2)
     lower.set_ylim(-6 * band_mv, 6 * band_mv)
-    lower.set_ylabel("x1 - final (mV)")
+    lower.set_ylabel("x1 - settled (mV)")
     lower.set_xlabel("time from phi2d rising (ns)")
     lower.legend(fontsize=8, loc="lower left")
     ymin, ymax = lower.get_ylim()
     lower.annotate(f"{limit_ns:g} ns", (limit_ns, ymin), xytext=(3, 4), textcoords="offset points",
                    fontsize=8, color=MARK)
-    lower.annotate("phi2 at 90 %", ((hold - edge) * 1e9, ymax), xytext=(3, -12),
+    lower.annotate("end of a 40 MHz phi2", (window_ns, ymax), xytext=(3, -12),
                    textcoords="offset points", fontsize=8, color=GREY)
     figure.tight_layout()
     save(figure, png)
     return {"rise_ns": rise * 1e9, "edge_ns": edge * 1e9, "hold_ns": hold * 1e9, "swing_v": swing,
-            "band_mv": band_mv, "settle_ns": settle_ns, "windows": len(windows)}
+            "band_mv": band_mv, "settle_ns": settle_ns, "window_ns": window_ns, "windows": len(windows)}
 
 
 # SNDR against amplitude
@@ -458,7 +463,7 @@ def main(argv=None):
     int1 = commands.add_parser("int1", help="x1 around one full-scale step of an int1 run")
     int1.add_argument("run", help="run folder of signoff sim with the bench int1")
     int1.add_argument("--corner", default="ss_hot")
-    int1.add_argument("--step", type=int, default=4, help="integrating phi2 window, from 1 (4)")
+    int1.add_argument("--step", type=int, default=5, help="integrating phi2 window, from 1 (5)")
     int1.add_argument("--png", required=True)
 
     amplitude = commands.add_parser("amplitude", help="SNDR against input amplitude from a table")

@@ -20,13 +20,6 @@ xquant qp qn vrefp vrefn vcm lat cal
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + d0 d1 d2 d3 vdd vss quantizer
 
-* reference decoupling, sized to hold 20 pf and 10 pf at the low cap corner
-xcref0 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref1 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref2 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref3 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xcref4 vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xccm0 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xccm1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-xccm2 vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+* reference decoupling
+xdec vrefp vrefn vcm vss decoupling
 .ends

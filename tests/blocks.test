@@ -187,19 +187,18 @@ proc int1 {table {level -0.5}} {
     return $result
 }
 
-# 0.2 % of the step is left 6.2101 ns after x1 starts (tau ln 497.7), and phi2d crosses 5 ps earlier
 test int1_step-1 {a step 0.5 % short, settling with 1 ns, holding 0.1 % short} -body {
     int1 [int1_table 0.398 1.0 0.3996]
-} -result {int1_step_error -0.0050 int1_settle_ns 6.2150 int1_tracking_error -0.0010}
+} -result {int1_step_error -0.0050 int1_tracking_error -0.0010}
 
 # with 1.5 ns, x1 still lacks 4.4e-4 of 0.401 V where phi2 falls, so the step reads 0.2 % long
 test int1_step-2 {a long step, a slower tail and an input held long} -body {
     int1 [int1_table 0.401 1.5 0.4008]
-} -result {int1_step_error 0.0021 int1_settle_ns 9.0288 int1_tracking_error 0.0020}
+} -result {int1_step_error 0.0021 int1_tracking_error 0.0020}
 
 test int1_step-3 {a negative step at -0.5 fs against level +1/2} -body {
     int1 [int1_table -0.398 1.0 -0.3996 -0.4] 0.5
-} -result {int1_step_error -0.0050 int1_settle_ns 6.2150 int1_tracking_error -0.0010}
+} -result {int1_step_error -0.0050 int1_tracking_error -0.0010}
 
 test int1_step-4 {an input that makes no full-scale step fails} -body {
     int1 [int1_table 0.2 1.0 0.2 0.0]

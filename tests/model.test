@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ideal {
     cdac0 1e-12 cdac1 1e-12 cdac2 1e-12 cdac3 1e-12 ci1 8e-12 cs2 0.25e-12 ci2 0.5e-12
     adder_gain_u 0.1 adder_gain_x1 0.4 adder_gain_x2 0.4 adder_c_total 1.35e-12
-    int1_step_error 0 int1_tracking_error 0 int1_settle_ns 7
+    int1_step_error 0 int1_tracking_error 0
     ota1_gain_db 80 ota1_gain_swing_db 70 ota2_gain_db 80 ota2_gain_swing_db 70 ota1_noise_v2 1e-10
     tap_inner 0.025 tap_outer 0.075
 }

@@ -105,140 +105,222 @@ test trim_post-7 {a garbled value fails} -body {
     list $status [dict size $figures] [string match "*is not a number*" $output]
 } -result {1 0 1}
 
-# int1: phase 2 of period k rises at 25 ns (k + 1) and falls 12 ns later, phase 1 falls 0.5 ns before it,
-# phase 2d starts to rise delay(k) after it and x1 settles from its midpoint with time constant tau(k) to the ideal step
-# times 1 + error(k); the input is u(k) of full scale against a DAC of count(k) units
+# int1: clk falls at fall(k); phase 2 of period k rises over 0.2 ns from fall(k) + 0.5 ns and stays high
+# for 12 ns in the three ordinary periods under cal and 59.5 ns in each step; phase 2d rises delay(k)
+# after phase 2; phase 1 ends 0.1 ns before phase 2 rises. In step j, x1 settles from the midpoint of
+# phase 2d toward the ideal step times 1 + error(j) with time constant tau(j), plus a share slow(j) of
+# the step with time constant tail(j); u(j) of full scale meets a DAC of count(j) units
 namespace eval int1 {
-    variable period 25e-9
+    variable ordinary 3
+    variable held 3
+    variable delay {0.5e-9 0.9e-9 0.7e-9}
 }
 
-proc int1::start {k} {
-    variable period
-    expr {$period * ($k + 1)}
+proc int1::fall {k} {
+    variable ordinary
+    if {$k < $ordinary} {
+        return [expr {25e-9 * ($k + 1)}]
+    }
+    expr {25e-9 * ($ordinary + 1) + 72.5e-9 * ($k - $ordinary)}
 }
 
-proc int1::index {lead t} {
-    variable period
-    waves::period_index $period $period $lead 0 [expr {[llength $::int1::u] - 1}] $t
+proc int1::high {k} {
+    variable ordinary
+    expr {$k < $ordinary ? 12e-9 : 59.5e-9}
+}
+
+proc int1::ramp {t0 t1 vdd t} {
+    if {$t < $t0 || $t > $t1 + 0.2e-9} {
+        return 0.0
+    }
+    expr {$vdd * min(1.0, ($t - $t0) / 0.2e-9, ($t1 + 0.2e-9 - $t) / 0.2e-9)}
+}
+
+proc int1::period {t} {
+    variable delay
+    set k 0
+    while {$k + 1 < [llength $delay] && $t >= [fall [expr {$k + 1}]]} {
+        incr k
+    }
+    return $k
+}
+
+proc int1::phase2 {vdd t} {
+    set k [period $t]
+    ramp [expr {[fall $k] + 0.5e-9}] [expr {[fall $k] + 0.7e-9 + [high $k]}] $vdd $t
+}
+
+proc int1::phase2d {vdd t} {
+    variable delay
+    set k [period $t]
+    ramp [expr {[fall $k] + 0.5e-9 + [lindex $delay $k]}] [expr {[fall $k] + 0.7e-9 + [high $k]}] $vdd $t
+}
+
+proc int1::phase1 {vdd t} {
+    set k [period $t]
+    if {$t > [fall $k] + 0.4e-9} {
+        incr k
+    }
+    set start [expr {$k == 0 ? 5e-9 : [fall [expr {$k - 1}]] + [high [expr {$k - 1}]] + 1.2e-9}]
+    ramp $start [expr {[fall $k] + 0.2e-9}] $vdd $t
+}
+
+# cal holds the integrators through the first held phase 2 windows
+proc int1::reset {vdd t} {
+    variable held
+    set last [expr {$held - 1}]
+    expr {$t < [fall $last] + [high $last] + 1.2e-9 ? $vdd : 0.0}
+}
+
+# the step that period k integrates, or -1 for an ordinary period
+proc int1::step {k} {
+    variable ordinary
+    expr {$k - $ordinary}
+}
+
+# the level of step j holds from the end of the phase 2 before it
+proc int1::level {name t} {
+    variable steps
+    set k [period $t]
+    if {$t > [fall $k] + 0.9e-9 + [high $k]} {
+        incr k
+    }
+    set values [dict get $steps $name]
+    set j [expr {min([step $k], [llength $values] - 1)}]
+    if {$j < 0} {
+        return [expr {$name eq "count" ? 2 : 0.0}]
+    }
+    lindex $values $j
+}
+
+proc int1::input {t} {
+    expr {0.8 * [level u $t]}
+}
+
+proc int1::sampled {t} {
+    expr {-[input $t] + 1e-3 * [level tracking $t]}
+}
+
+proc int1::dac {vdd t} {
+    expr {$vdd * [level count $t]}
 }
 
 proc int1::x1 {t} {
-    variable u
-    variable count
+    variable steps
     variable delay
-    variable tau
-    variable error
-    set k [index 0 $t]
     set value 0.0
-    for {set j 0} {$j <= $k} {incr j} {
-        set edge [expr {[start $j] + [lindex $delay $j] + 0.1e-9}]
+    set j 0
+    foreach u [dict get $steps u] count [dict get $steps count] tau [dict get $steps tau] \
+        error [dict get $steps error] slow [dict get $steps slow] tail [dict get $steps tail] {
+        set k [expr {$j + $::int1::ordinary}]
+        set edge [expr {[fall $k] + 0.6e-9 + [lindex $delay $k]}]
         if {$t < $edge} {
             break
         }
-        set ideal [expr {([lindex $u $j] - ([lindex $count $j] - 2) / 2.0) / 2.0 * 0.8}]
-        if {$j == 0} {
-            set ideal 0.0
-        }
-        set value [expr {$value + $ideal * (1 + [lindex $error $j] / 100.0) \
-                                  * (1 - exp(-($t - $edge) / [lindex $tau $j]))}]
+        set ideal [expr {($u - ($count - 2) / 2.0) / 2.0 * 0.8}]
+        set since [expr {$t - $edge}]
+        set value [expr {$value + $ideal * (1 + $error / 100.0) \
+            * (1 - (1 - $slow) * exp(-$since / $tau) - $slow * exp(-$since / $tail))}]
+        incr j
     }
     return $value
 }
 
-proc int1::input {t} {
-    expr {0.8 * [lindex $::int1::u [index 12.5e-9 $t]]}
-}
-
-proc int1::sampled {t} {
-    expr {-[input $t] + 1e-3 * [lindex $::int1::tracking [index 12.5e-9 $t]]}
-}
-
-proc int1::dac {vdd t} {
-    expr {$vdd * [lindex $::int1::count [index 5e-9 $t]]}
-}
-
-proc int1::phase2d {vdd t} {
-    set k [index 0 $t]
-    set since [expr {$t - [start $k] - [lindex $::int1::delay $k]}]
-    expr {$since < 0 || $since > 11.5e-9 ? 0.0 : $vdd * min(1.0, $since / 0.2e-9)}
-}
-
-proc int1::reset {vdd t} {
-    expr {$t < 30e-9 ? $vdd : 0.0}
-}
-
-# period 0 is under reset and period 5 is not a full-scale step; the four between are
 proc int1_case {steps drop dir} {
-    set int1::u [concat 0.5 [dict get $steps u] 0.25]
-    set int1::count [concat 4 [dict get $steps count] 2]
-    set int1::delay [concat 0.5e-9 [dict get $steps delay] 0.5e-9]
-    set int1::tau [concat 1e-9 [dict get $steps tau] 1e-9]
-    set int1::error [concat 0 [dict get $steps error] 0]
-    set int1::tracking [concat 0 [dict get $steps tracking] 0]
+    set int1::steps $steps
+    set int1::delay [concat {0.5e-9 0.9e-9 0.7e-9} [dict get $steps delay]]
     set columns [dict create x1 int1::x1 sampled int1::sampled input int1::input \
-                     phase1 {waves::clock 12.5e-9 25e-9 12e-9 1.8} phase2 {waves::clock 25e-9 25e-9 12e-9 1.8} \
-                     phase2d {int1::phase2d 1.8} dac {int1::dac 1.8} reset {int1::reset 1.8}]
+                     phase1 {int1::phase1 1.8} phase2 {int1::phase2 1.8} phase2d {int1::phase2d 1.8} \
+                     dac {int1::dac 1.8} reset {int1::reset 1.8}]
     foreach name $drop {
         dict unset columns $name
     }
-    waves::write [file join $dir int1_wave.txt] 165e-9 0.05e-9 $columns
+    set stop [expr {[int1::fall [expr {[llength $int1::delay] - 1}]] + 62e-9}]
+    waves::write [file join $dir int1_wave.txt] $stop 0.05e-9 $columns
 }
 
 set int1_steps {
-    u {0.5 -0.5 0.25 -0.25} count {0 4 0 4} delay {0.5e-9 0.7e-9 0.6e-9 0.55e-9}
-    tau {0.8e-9 1.2e-9 1e-9 0.9e-9} error {-0.3 -1.2 0.4 -0.5} tracking {0.2 -0.6 0.1 0.3}
+    u {-1 0.5 1 0 0} count {2 1 2 4 0} delay {0.6e-9 0.7e-9 0.55e-9 0.5e-9 0.65e-9}
+    tau {1.0e-9 1.2e-9 1.6e-9 0.9e-9 1.1e-9} error {-0.3 -1.2 0.4 -0.5 0.2}
+    slow {0 0 0 0 0} tail {1e-9 1e-9 1e-9 1e-9 1e-9} tracking {0.2 -0.6 0.1 0.3 -0.2}
 }
 
 proc reversed {steps} {
     dict map {name values} $steps {lreverse $values}
 }
 
-# the band is 0.2 % of the step to x1 at the window's end, which x1 reaches only to exp(-window/tau)
+# with x1 settled long before its phase 2 ends, the band is crossed tau ln 500 after phase 2d; the
+# shortest ordinary window is 11.22 ns, where the step of 1.6 ns still lacks exp(-11.22 / 1.6)
 proc int1_figures {figures} {
-    list [near [dict get $figures settle_ns] [expr {-1.2 * log(0.002 + exp(-11.22 / 1.2))}] 0.01] \
-        [near [dict get $figures window_ns] 11.22 0.005] \
-        [near [dict get $figures tracking_error_mv] -0.6 1e-3] \
-        [near [dict get $figures step_error_pct] -1.2 0.02] [dict get $figures measured_steps]
+    set window 11.22
+    list [near [dict get $figures settle_ns] [expr {1.6 * log(500)}] 0.01] \
+        [near [dict get $figures window_ns] $window 0.005] \
+        [near [dict get $figures phase_end_error_pct] [expr {-100 * exp(-$window / 1.6)}] 0.002] \
+        [near [dict get $figures step_error_pct] [expr {100 * ((1 - 0.012) * (1 - exp(-$window / 1.2)) - 1)}] 0.01] \
+        [near [dict get $figures tracking_error_mv] -0.6 1e-3] [dict get $figures measured_steps]
 }
 
-test int1_post-1 {settling, window, tracking and step error of four known full-scale steps} -body {
+test int1_post-1 {settling, window, errors at the end of an ordinary phase 2 and tracking of five steps} -body {
     lassign [run_post int1_post.tcl {} [list int1_case $int1_steps {}]] status figures output
     list $status {*}[int1_figures $figures]
-} -result {0 1 1 1 1 4}
+} -result {0 1 1 1 1 1 5}
 
 test int1_post-2 {the same worst figures with the steps in the other order} -body {
     lassign [run_post int1_post.tcl {} [list int1_case [reversed $int1_steps] {}]] status figures
     list $status {*}[int1_figures $figures]
-} -result {0 1 1 1 1 4}
+} -result {0 1 1 1 1 1 5}
 
-test int1_post-3 {full-scale steps at three input levels fail} -body {
+# a tail of 1 % with 5 ns leaves 0.2 % at 5 ln 5 ns, and x1 still moves 0.1 % after an ordinary window
+test int1_post-3 {a slow tail is measured against the settled value} -body {
     set steps $int1_steps
-    dict set steps u {0.5 -0.5 0.5 -0.25}
+    dict set steps tau {1.0e-9 0.5e-9 1.2e-9 0.9e-9 1.1e-9}
+    dict set steps slow {0 0.01 0 0 0}
+    dict set steps tail {1e-9 5e-9 1e-9 1e-9 1e-9}
+    lassign [run_post int1_post.tcl {} [list int1_case $steps {}]] status figures output
+    list $status [near [dict get $figures settle_ns] [expr {5 * log(5)}] 0.01] \
+        [near [dict get $figures phase_end_error_pct] [expr {-1.0 * exp(-11.22 / 5)}] 0.002]
+} -result {0 1 1}
+
+test int1_post-4 {full-scale steps at three input levels fail} -body {
+    set steps $int1_steps
+    dict set steps u {-1 0.5 -1 0 0}
     lassign [run_post int1_post.tcl {} [list int1_case $steps {}]] status figures output
     list $status [dict size $figures] [string match "*at 3 input levels*" $output]
 } -result {1 0 1}
 
-test int1_post-4 {a missing table fails} -body {
+test int1_post-5 {a missing table fails} -body {
     lassign [run_post int1_post.tcl {} {apply {{dir} {}}}] status figures output
     list $status [dict size $figures] [string match "*no table at*" $output]
 } -result {1 0 1}
 
-test int1_post-5 {a missing column fails} -body {
+test int1_post-6 {a missing column fails} -body {
     lassign [run_post int1_post.tcl {} [list int1_case $int1_steps phase2d]] status figures output
     list $status [dict size $figures] [string match "*no column phase2d*" $output]
 } -result {1 0 1}
 
-test int1_post-6 {no supply fails} -body {
+test int1_post-7 {no supply fails} -body {
     lassign [run_post int1_post.tcl {} [list int1_case $int1_steps {}] {}] status figures output
     list $status [dict size $figures]
 } -result {1 0}
 
-test int1_post-7 {a phi2d that leads phi2 by a few picoseconds is still found in its own phase} -body {
+test int1_post-8 {a phi2d that leads phi2 by a few picoseconds is still found in its own phase} -body {
     set steps $int1_steps
-    dict set steps delay {-5e-12 0.7e-9 0.6e-9 0.55e-9}
+    dict set steps delay {-5e-12 0.7e-9 0.55e-9 0.5e-9 0.65e-9}
     lassign [run_post int1_post.tcl {} [list int1_case $steps {}]] status figures output
     list $status {*}[int1_figures $figures]
-} -result {0 1 1 1 1 4}
+} -result {0 1 1 1 1 1 5}
+
+test int1_post-9 {a step in an ordinary phase 2 fails, because x1 has no settled value there} -body {
+    lassign [run_post int1_post.tcl {} [list apply {{steps dir} {
+        set ::int1::held 1
+        try {
+            int1_case $steps {} $dir
+        } finally {
+            set ::int1::held 3
+        }
+    }} $int1_steps]] status figures output
+    list $status [dict size $figures] [string match "*too short to settle*" $output]
+} -result {1 0 1}
 
 # cal: the synthetic run follows the clock and level schedule that cal_post.tcl declares; each level k is
 # latched 0.35 ns after first_fall + (k + 1) period, and a comparator with flip point r decides 1 where

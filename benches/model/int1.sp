@@ -4,10 +4,11 @@ first integrator, one full-scale dac step at +0.5 fs after the shortest start-up
 .include @NETLIST@
 .include @ROOT@/spice/integrator1.spice
 .include @ROOT@/spice/integrator2.spice
+.include @ROOT@/spice/decoupling.spice
 
 .option reltol=2e-4 klu
 
-* supply and references ramp up together
+* supply and references ramp up together, references through 20 ohm onto the core's decoupling
 vdd vdd 0 pwl(0 0 20n {vdd})
 vrefp_src vrefp_ideal 0 pwl(0 0 20n 1.3)
 vrefn_src vrefn_ideal 0 pwl(0 0 20n 0.5)
@@ -15,10 +16,7 @@ vcm_src vcm_ideal 0 pwl(0 0 20n 0.9)
 rrefp vrefp_ideal vrefp 20
 rrefn vrefn_ideal vrefn 20
 rcm vcm_ideal vcm 20
-cref vrefp vrefn 20p
-crefp vrefp 0 2p
-crefn vrefn 0 2p
-ccm vcm 0 10p
+xdec vrefp vrefn vcm 0 decoupling
 iref vdd ibias pwl(0 0 20n 20u)
 
 * 40 mhz clock through 50 ohm, first falling edge at 30 ns

@@ -1,7 +1,7 @@
 namespace eval cresmo {
     variable block_keys {
         ota1_gain_db ota1_gain_swing_db ota2_gain_db ota2_gain_swing_db ota1_noise_v2
-        int1_step_error int1_settle_ns int1_tracking_error
+        int1_step_error int1_tracking_error
         cdac0 cdac1 cdac2 cdac3 ci1 cs2 ci2
         adder_gain_u adder_gain_x1 adder_gain_x2 adder_c_total
         tap_inner tap_outer
@@ -132,46 +132,28 @@ proc cresmo::adder_gains {table steps} {
     return $gains
 }
 
-# the one integrating phi2 of the int1 deck: settling (ns), step error and input tracking error,
-# each error a signed fraction, measured as int1_post measures them
-proc cresmo::int1_step {table vdd level {full_scale 0.8} {band 0.002}} {
-    foreach name {time x1 sampled input phase1 phase2 phase2d reset} {
+# the one integrating phi2 of the int1 deck: step error and input tracking error, each a signed
+# fraction, measured as int1_post measures them
+proc cresmo::int1_step {table vdd level {full_scale 0.8}} {
+    foreach name {time x1 sampled input} {
         if {![dict exists $table $name]} {
             error "int1 table has no column $name"
         }
-    }
-    foreach name {time x1 sampled input phase1 phase2 phase2d reset} {
         set $name [dict get $table $name]
     }
-    set half [expr {$vdd / 2.0}]
-
     set windows {}
-    set t [lindex $time 0]
-    while {![catch {crossing $time $phase2 $half rise $t} rise]} {
-        if {[catch {crossing $time $phase2 $half fall $rise} fall]} {
-            break
-        }
-        set t $fall
-        if {[sample_at $time $reset [expr {($rise + $fall) / 2}]] < $half} {
-            lappend windows $rise
+    foreach window [phase2_windows $table $vdd] {
+        if {![dict get $window reset]} {
+            lappend windows $window
         }
     }
     if {[llength $windows] != 1} {
         error "int1 table holds [llength $windows] integrating phi2 windows, not 1"
     }
-    set rise [lindex $windows 0]
-
-    set sampled_at [crossing $time $phase1 $half fall [expr {$rise - 2e-9}]]
-    if {$sampled_at > $rise} {
-        error "phi1 does not fall before phi2 rises at $rise"
-    }
-    # phi2d rises with phi2 and, under mismatch, can lead it by a few picoseconds, so its edge is looked
-    # for from the end of phi1
-    set dac_edge [crossing $time $phase2d $half rise $sampled_at]
-    set hold [crossing $time $phase2 [expr {0.9 * $vdd}] fall $rise]
-    if {$dac_edge >= $hold} {
-        error "phi2d does not rise inside the phi2 that starts at $rise"
-    }
+    set window [lindex $windows 0]
+    set rise [dict get $window rise]
+    set hold [dict get $window hold]
+    set sampled_at [dict get $window sampled_at]
 
     set differential [sample_at $time $input $sampled_at]
     set u [expr {$differential / $full_scale}]
@@ -179,20 +161,12 @@ proc cresmo::int1_step {table vdd level {full_scale 0.8} {band 0.002}} {
         error "input $u FS against dac level $level is not a full-scale step"
     }
     set ideal [expr {($u - $level) / 2.0 * $full_scale}]
-    set final [sample_at $time $x1 $hold]
-    set step [expr {$final - [sample_at $time $x1 $rise]}]
-    set window_step [expr {$final - [sample_at $time $x1 $dac_edge]}]
-    if {$window_step == 0} {
-        error "x1 does not move after phi2d rises at $dac_edge"
-    }
-    set window_band [expr {$band * abs($step / $window_step)}]
-    set settle [settle_time $time $x1 $dac_edge $hold $window_band]
+    set step [expr {[sample_at $time $x1 $hold] - [sample_at $time $x1 $rise]}]
 
     # the caps hold -input: a shortfall in what they hold is a negative error
     set held [expr {-[sample_at $time $sampled $sampled_at]}]
     return [dict create \
         int1_step_error [expr {$step / $ideal - 1.0}] \
-        int1_settle_ns [expr {1e9 * $settle}] \
         int1_tracking_error [expr {$held / $differential - 1.0}]]
 }
 

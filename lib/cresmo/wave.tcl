@@ -148,3 +148,42 @@ proc cresmo::settle_time {times values t_start t_end band} {
     }
     return [expr {$last - $t_start}]
 }
+
+# every phi2 window of an integrator table from t_from on: its edges, the end of phi1 before it, the
+# rise of phi2d inside it, where phi2 starts to fall, and whether cal held the integrators through it.
+# The benches ramp the supply for 20 ns, and the clock generator's phases during the ramp are not
+# windows, so the search starts at 25 ns unless told otherwise.
+proc cresmo::phase2_windows {table vdd {t_from 25e-9}} {
+    foreach name {time phase1 phase2 phase2d reset} {
+        if {![dict exists $table $name]} {
+            error "wave table has no column $name"
+        }
+        set $name [dict get $table $name]
+    }
+    set half [expr {$vdd / 2.0}]
+    set windows {}
+    set t $t_from
+    while {![catch {crossing $time $phase2 $half rise $t} rise]} {
+        if {[catch {crossing $time $phase2 $half fall $rise} fall]} {
+            break
+        }
+        set t $fall
+        set sampled_at [crossing $time $phase1 $half fall [expr {$rise - 2e-9}]]
+        if {$sampled_at > $rise} {
+            error "phi1 does not fall before phi2 rises at $rise"
+        }
+
+        # phi2d rises with phi2 and, under mismatch, can lead it by a few picoseconds, so its edge is
+        # looked for from the end of phi1
+        set dac_edge [crossing $time $phase2d $half rise $sampled_at]
+
+        # the window closes where phi2 starts to fall, ahead of the gates' own kick into x1
+        set hold [crossing $time $phase2 [expr {0.9 * $vdd}] fall $rise]
+        if {$dac_edge >= $hold} {
+            error "phi2d does not rise inside the phi2 that starts at $rise"
+        }
+        set held [expr {[sample_at $time $reset [expr {($rise + $fall) / 2}]] > $half}]
+        lappend windows [dict create rise $rise hold $hold sampled_at $sampled_at dac_edge $dac_edge reset $held]
+    }
+    return $windows
+}
