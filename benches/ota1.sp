@@ -22,12 +22,12 @@ xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42
 xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 .ends
 .subckt sum_on a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=320 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 .ends
 .subckt sum_off a b vdd vss
-xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+xn a vss b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xp a vdd b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=320 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 .ends
 .subckt small_on a b vdd vss
 xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

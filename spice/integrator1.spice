@@ -9,15 +9,16 @@ xdac3 topp topn inp inn d3 p1d p1db p2d p2db vrefp vrefn vdd vss dac_unit
 
 * top plates: vcm in phi1, summing nodes in phi2
 * 40/80 um gates: each top plate carries four 1 pf units, and vcm is the weakest level at ss_cold
-* the phi2 gates are 120/240 um: a 40/80 um gate is 290 ohm at 0.9 v at ss_cold, 1.2 ns with cs1 in series
+* the phi2 gates are 160/320 um: a 40/80 um gate is 290 ohm at 0.9 v at ss_cold, 1.2 ns with cs1 in series,
+* and 120/240 um settled 0.3 ns slower there
 xtop_p1pn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xtop_p1pp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xtop_p1nn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xtop_p1np topn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xtop_p2pn topp p2 sump vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xtop_p2pp topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
-xtop_p2nn topn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-xtop_p2np topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+xtop_p2pn topp p2 sump vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xtop_p2pp topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=320 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xtop_p2nn topn p2 sumn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xtop_p2np topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=320 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 
 * ci1, eight 1 pf units each side, top plates on the summing nodes
 xci0p sump x1p sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
