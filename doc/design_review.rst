@@ -323,3 +323,9 @@ that now covers the finding, or says plainly that nothing covers it yet.
        README, the logic note and the corners note say what was run. The notes are not yet cut to the
        present design's failures, and review cells R4 to R7 are still paragraphs.
      - Reading of ``README.md`` and ``doc/notes/``; ``tests/test_mc_report.py``.
+   * - R26
+     - ``int1`` drew its band around x1 at the window's end, still 0.2 % short: 9.74 ns read, 11.06 ns
+       true at ss_hot.
+     - serious
+     - Stretched step phases; wider ``ota1`` common-mode switches, pair, tail and phi2 gates.
+     - ``int1_settling``, every corner.

@@ -30,7 +30,7 @@ Reset gates of 2/4 um across Ci1 could not clear the DAC charge dumped into the 
 
 ## Common-mode start-up in the int1 bench
 
-The switched-capacitor common-mode feedback needs about five clocks after the supply ramp before `ota1` is biased. A step measured at the fourth clock came out at 6 % of its ideal size. The bench now holds `cal` for six clocks before its first level.
+The switched-capacitor common-mode feedback needs about five clocks after the supply ramp before `ota1` is biased. A step measured at the fourth clock came out at 6 % of its ideal size. The bench then held `cal` for six clocks before its first level.
 
 ## Top-plate gates at ss_cold
 
@@ -62,7 +62,7 @@ While `cal` is high the outputs of `ota1` sit near 1.0 V at ss_cold, where the n
 
 ## Cost of the int1 bench
 
-The bench now steps once per input level on four consecutive clocks after six clocks of `cal`, and stops at 273 ns instead of 605 ns. At ss_hot the present `clkgen` lets phi2 fall 16.0 ns after `clk` falls, so a bench that stopped at 271 ns lost its last step. With the default solver the bench took 94 s of CPU at tt and 99 s at ss_cold. KLU takes 80 s at tt and 92 to 96 s at ss_cold and ff_hot and moved the worst settling time by at most 0.02 ns at those corners, so the bench uses KLU. A 25 ps step moved it by 0.06 ns at 139 s. Before the phi2 gates were widened, KLU moved the figure by 0.21 ns, because the slow tail then crossed the band at a shallow angle.
+The bench then stepped once per input level on four consecutive clocks after six clocks of `cal`, and stopped at 273 ns instead of 605 ns. At ss_hot the present `clkgen` lets phi2 fall 16.0 ns after `clk` falls, so a bench that stopped at 271 ns lost its last step. With the default solver the bench took 94 s of CPU at tt and 99 s at ss_cold. KLU takes 80 s at tt and 92 to 96 s at ss_cold and ff_hot and moved the worst settling time by at most 0.02 ns at those corners, so the bench uses KLU. A 25 ps step moved it by 0.06 ns at 139 s. Before the phi2 gates were widened, KLU moved the figure by 0.21 ns, because the slow tail then crossed the band at a shallow angle.
 
 ## Remaining tail at ff_hot and ss_cold
 
@@ -131,7 +131,7 @@ The 2/4 um gates of `integrator2` measured 6.2 kohm at 0.9 V at ss_cold and 3.7 
 
 ## Phi2 window and settling
 
-The `int1` bench prints `window_ns`, the time from phi2d rising through half the supply to phi2 falling through 90 % of it, the shortest over the measured steps. The settling band is held against the value of x1 at the end of that window, so a longer window reads a slow tail that a shorter one hid. The clock generator's non-overlap change lengthened the window from 9.98 to 10.84 ns to 11.31 to 11.68 ns. The first integrator settles linearly with a time constant of 1.44 ns at ss_cold and about 1.2 ns at ss_hot, and still moves x1 by about 1.5 mV between 10 ns and the end of the longer window. The old and the new amplifiers therefore both read over 10 ns at ss_cold and ss_hot with the new clock generator.
+The `int1` bench prints `window_ns`, the time from phi2d rising through half the supply to phi2 falling through 90 % of it, the shortest over the measured steps. The settling band was then held against the value of x1 at the end of that window, so a longer window read a slow tail that a shorter one hid. The clock generator's non-overlap change lengthened the window from 9.98 to 10.84 ns to 11.31 to 11.68 ns. The first integrator settles linearly with a time constant of 1.44 ns at ss_cold and about 1.2 ns at ss_hot, and still moves x1 by about 1.5 mV between 10 ns and the end of the longer window. The old and the new amplifiers therefore both read over 10 ns at ss_cold and ss_hot with the new clock generator.
 
 | Corner | amplifiers, clock generator | `settle_ns` | `step_error_pct` | `window_ns` | `tracking_error_mv` |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ The amplifier could not simply be made faster. A tail 10 % wider took the margin
 
 With these cascodes, an input pair of 125/0.4 um and a tail of 3 x 88 um, the bench read 9.96 ns at ss_hot with 65.0 degrees at ss_cold, too close to the limit, so the cascodes were made shorter still to make room for a tail a fifth wider. At 0.2 um and the old width their lower threshold set the fold nodes about 0.1 V lower, and at ss_hot, with the outputs 0.2 V apart per side, the p cascode of the high output kept no saturation margin while the sources kept 171 mV. A 0.2 um cascode replica in `bias` would have restored the split, but it would also have raised vbpc for `ota2`, whose cascodes are 0.35 um long and whose sources keep about 64 mV. The cascodes are therefore 4 x 46/0.2 um, a third of the old gate area, narrow enough to set the fold nodes between the two.
 
-`ota1` now has p cascodes of 4 x 46/0.2 um, an input pair of 125/0.4 um, which keeps 50 um2 of gate for flicker noise, and a tail of 3 x 96/0.5 um. The sinks are 60 and 50 um, 110 um a side, so that they take the unchanged sources less the wider tail with the control gate near `vbn`. The supply current of `ota1` is set by its sources, so the power does not change, which has not been checked in the `mod` bench. The `int1` bench now releases `cal` 16 clocks after the supply ramp, when the common-mode feedback has settled, as it has in the modulator, and takes 523 ns instead of 273 ns.
+`ota1` then had p cascodes of 4 x 46/0.2 um, an input pair of 125/0.4 um, which keeps 50 um2 of gate for flicker noise, and a tail of 3 x 96/0.5 um. The sinks were 60 and 50 um, 110 um a side, so that they take the unchanged sources less the wider tail with the control gate near `vbn`. The supply current of `ota1` is set by its sources, so the power does not change, which has not been checked in the `mod` bench. The `int1` bench then released `cal` 16 clocks after the supply ramp, when the common-mode feedback had settled, as it has in the modulator, and took 523 ns instead of 273 ns.
 
 | Corner | `settle_ns` before, after | `step_error_pct` before, after | `window_ns` | `tracking_error_mv` before, after | `dm_pm_deg` before, after | `cm_pm_deg` before, after |
 |---|---|---|---|---|---|---|
@@ -200,3 +200,43 @@ The on-chip reference decoupling of `cresmo_core` is five 50 x 50 um MIM units, 
 The step landed 1.9 % short at ss_cold and 1.8 % short at ss_hot, where the gain of `ota1` accounts for about 0.3 %. A scratch copy of the bench that saves the top and bottom plates of every DAC unit and the summing nodes splits the shortfall into charge that never reaches Cs1 and charge that has not yet moved at the end of the window. Charge is conserved on the summing nodes, and the step predicted from the plate voltages matched the measured step within 0.6 mV.
 
 The input sampling is the largest part. In phi1 each side charges 4 pF from the 200 ohm source through the input switches and the phi1 top-plate gates, a time constant of 2 to 2.5 ns at ss_cold, and at phi1 falling the bottom plates were still 4 to 6 mV (differential) short of a full-scale input. That is 0.5 to 0.8 % of the step, and `tracking_error_mv` reports it. The summing nodes held 1 to 2 mV at the end of the window, of which about 1 mV is the finite gain and the rest the unsettled tail, and on the step at code 4 the bottom plates were 1.3 mV short of the references. The step at zero input therefore still lands 0.6 to 1.0 % short. Taking the steps after start-up had settled brought the worst step from -1.82 to -1.23 % at ss_hot.
+
+## Settling read against a value still moving
+
+The `int1` bench took x1 where phi2 starts to fall as the final value of each step and drew the 0.2 % band around it. At the slow corners x1 was still about 0.2 % short of its settled step there, so the band sat around a value that was still moving, and the bench read 9.74 ns at ss_hot where x1 took 11.0 ns to come within 0.2 % of the value it settles to. The bench now stretches the low clock phase of each step to 40 ns, takes the settled value 1 ns before phi2 starts to fall, ahead of the closing gates' kick, and times the last exit from the band around it from phi2d rising. It reads the window and the error at the end of an ordinary phi2 from the clocks under `cal` and from the same steps (`phase_end_error_pct`). On the circuit of that time it read 11.28 ns at ss_cold and 11.06 ns at ss_hot (`signoff sim signoff/cresmo.toml int1 --corner C` on a copy with the earlier `ota1` and `integrator1`, 2026-12-21).
+
+At ss_cold and ss_hot ten clocks of `cal` read within 0.03 ns of 16, and 40 clocks within 0.002 ns of 16 at ss_cold. A 40 ns low phase read the same as 60 ns at ss_hot, and a step limit of 0.1 ns moved the figure by at most 0.04 ns against 0.05 ns there (scratch copies of the bench). The bench costs about 85 s of CPU a run at the slow corners with nothing else running.
+
+## Slow tail from the common-mode feedback switches
+
+With the settled value known, x1 at ss_cold approached it with a time constant that grew from 1.7 ns at 6 ns after phi2d to about 3 ns at 12 ns, and a step of 39 mV showed the same relative tail, so it was linear. Ideal bias lines, ideal DAC reference switches and references through 0.01 ohm each left it in place. A copy of the integrating network with phi2 held, stepped by 2 mV on stiff references, settled at ss_cold with a time constant of 1.1 ns plus a share of about 1 % with about 4.5 ns. That share was the switched-capacitor common-mode feedback of `ota1`: in phi2 the 0.15 pF refresh capacitor joins each output to the sense node through two 1/2 um LVT switches, which are near threshold at 0.9 V and -40 C, and the series resistance with the capacitor is a pole-zero pair in the load of each output. With the eight switches at 4/8 um the tail is gone, and the steps at DAC level 0 settle with a single time constant of about 1.1 ns. Switches of 2/4 um left 0.3 ns of it at ss_cold, and 16/32 um settled 0.1 ns slower than 4/8 um.
+
+## Reference recovery and the speed of ota1
+
+The steps at DAC levels +1 and -1 settle 1.3 to 1.6 ns later than those at level 0 at the slow corners. With all four units of a side on one reference, x1 follows the difference of `vrefp` and `vrefn`, which dips at phi2d and recovers through the 20 ohm of each reference into the core's decoupling, 1.1 ns at the high cap corner. At level 0 each side holds two units on each reference and the dip cancels. Decoupling of 15 pF read 0.45 ns less and 50 pF 1.7 ns more at ss_hot, but the plan keeps at least 20 pF, so `ota1` was made faster within the same supply current instead.
+
+| `ota1` with 4/8 um common-mode switches and | `settle_ns` ss_cold, ss_hot | `dm_pm_deg` ss_cold |
+|---|---|---|
+| nothing else | 10.16, 10.41 | |
+| tail 4 x 80/0.5 um | 9.99, 10.09 | |
+| tail 4 x 80/0.5 um, input pair 160/0.4 um | 9.75, 9.74 | 64.6 |
+| tail 4 x 80/0.5 um, input pair 200/0.4 um | 9.56, 9.50 | 63.5 |
+| the same, sense and refresh capacitors 0.2 and 0.1 pF | 9.43, 9.35 | 61.4 |
+| tail 5 x 72/0.5 um, input pair 200/0.4 um | 9.58, 9.40 | 57.6 |
+| tail 4 x 80/0.5 um, input pair 200/0.4 um, phi2 top-plate gates 160/320 um | 9.23, 9.39 | |
+| the same with gates of 200/400 um | 9.04, 9.38 | |
+
+The settling figures are from `signoff sim` runs of the bench as it then was (16 clocks of `cal`, 60 ns low phase, 0.05 ns step limit), read as `int1_post.tcl` reads them, and the margins from the `ota1` bench, on the schematic, 2026-12-21. The design keeps the seventh row: the 4/8 um switches, an input pair of 200/0.4 um, a tail of 4 x 80/0.5 um, phi2 top-plate gates of 160/320 um, and sinks of 50 and 45 um a side, which take the sources less half the wider tail with the control gate within 15 uA of balance at `vbn` at the four corners. The gates of 200/400 um gained nothing at ss_hot and would have cost an estimated 0.1 mW on the phi2 lines. The holding loop sets the margin, 64.4 degrees at ss_cold against 68.1 before.
+
+| Corner | `settle_ns` before, after | `dm_pm_deg` before, after | `gain_db` after | `gain_swing_db` after |
+|---|---|---|---|---|
+| tt | 8.18, 7.47 | 80.2, 75.2 | 58.6 | 58.0 |
+| ss_cold | 11.28, 9.25 | 68.1, 64.4 | 59.4 | 58.1 |
+| ss_hot | 11.06, 9.39 | 79.6, 73.4 | 56.8 | 49.3 |
+| ff_hot | 7.26, 6.70 | 76.4, 71.8 | 56.9 | 56.4 |
+
+The settling figures are from the present bench (`signoff sim signoff/cresmo.toml int1 --corner C --samples 0 -j 1`), before on the copy with the earlier cells and after on the present ones, and the margins and gains from the `ota1` bench, schematic, 2026-12-21. At the crossed corners of `benches/crossed.toml` the present cells read 6.70 to 8.30 ns and at least 63.2 degrees (ss_cold_rc_low) (`signoff sim build/run/crossed.toml int1` and `ota1`, 2026-12-21). With the outputs at 0.2 V a side, the p cascode of the high output is 10 mV into triode at ss_hot, as it was before (scratch operating-point deck).
+
+## Input tracking after a step at DAC level +1
+
+The bench's fifth step, at zero input and DAC level -1, follows a step at level +1, so in its phi1 every unit comes back from a reference to 0.9 V through the 200 ohm source and the input gates. At ss_cold the charge held at phi1 falling is 14.7 mV (differential) short of the input there, 1.8 % of full scale, and 4.9 mV at ss_hot, where the earlier sequence of steps read at most 10.6 mV. The gates are near threshold at 0.9 V and -40 C. The figure is `tracking_error_mv`, which no row holds, and it is the same on the earlier and the present cells.

@@ -7,7 +7,7 @@ The real-number model takes its parameters from four short ngspice decks of the 
 | `caps` | operating point, AC at 1 MHz | four `dac_unit` in the order of `integrator1`, the MIM units of Ci1, Cs2 and Ci2, the adder in φ1 with the quantizer in reset | `cdac0` to `cdac3`, `ci1`, `cs2`, `ci2`, `adder_c_total`, `tap_inner`, `tap_outer` |
 | `adder` | transient, 255 ns | `clkgen`, adder, quantizer clocked by `lat`, the integrators' gate loads on the phase lines | `adder_gain_u`, `adder_gain_x1`, `adder_gain_x2` |
 | `ota` | operating point, AC at 10 Hz, `.noise` | `ota1` and `ota2` open loop, each with its own `bias`, at 0 and ±0.4 V differential output, and `ota1` once more for noise | `ota1_gain_db`, `ota1_gain_swing_db`, `ota2_gain_db`, `ota2_gain_swing_db`, `ota1_noise_v2` |
-| `int1` | transient from the supply ramp | `clkgen`, `bias`, `integrator1`, `integrator2`, adder, 100 fF on each adder output | `int1_step_error`, `int1_settle_ns`, `int1_tracking_error` |
+| `int1` | transient from the supply ramp | `clkgen`, `bias`, `integrator1`, `integrator2`, adder, 100 fF on each adder output, the core's reference decoupling behind 20 Ω on each reference | `int1_step_error`, `int1_tracking_error` |
 
 ## Parameters
 
@@ -16,8 +16,7 @@ The real-number model takes its parameters from four short ngspice decks of the 
 | `ota1_gain_db`, `ota2_gain_db` | dB | differential gain at 10 Hz with the outputs at VCM, held by the DC servo of `benches/ota1.sp`, 1 pF load on `ota1` and 0.5 pF on `ota2`, switches in φ2 | the gain in the switched network, slewing |
 | `ota1_gain_swing_db`, `ota2_gain_swing_db` | dB | the lower of the gains at +0.4 and -0.4 V differential output (±0.2 V a side) | larger swings |
 | `ota1_noise_v2` | V² | input-referred differential noise of open-loop `ota1` and its `bias` from `.noise`, 600 Hz to 200 kHz | the switches and kT/C, and the folding of wideband noise by the sampling. ngspice has no periodic noise analysis, so the figure is an estimate |
-| `int1_step_error` | fraction | one full-scale step (input +0.5 FS, DAC level -1/2) after ten clocks of start-up, against the input at the source, as `int1_post.tcl` takes it | other input levels. The figure contains the sampling error of the step's input and, under mismatch, the offset of the integrator (see below) |
-| `int1_settle_ns` | ns | settling of that step to 0.2 %, as `int1_post.tcl` takes it | the worst of the four steps of the `int1` bench |
+| `int1_step_error` | fraction | one full-scale step (input +0.5 FS, DAC level -1/2) after ten clocks of start-up, read where φ2 starts to fall, against the input at the source, as `int1_post.tcl` reads a step at the end of an ordinary φ2 | other input levels. The figure contains the sampling error of the step's input and, under mismatch, the offset of the integrator (see below) |
 | `int1_tracking_error` | fraction | charge held on the DAC units at the fall of φ1 against the source input, `held/input - 1` | other input levels |
 | `cdac0` to `cdac3` | F | MIM capacitance of each unit from the AC current through its bottom-plate switch, mean of the p and n sides | the wire estimates and junctions on both plates, and the difference between the p and n sides |
 | `ci1`, `cs2`, `ci2` | F | the bare MIM units of one side, mean of the p and n sides | the summing-node parasitics and wire estimates |
@@ -31,7 +30,7 @@ The mismatch draws are the block decks' own. ngspice draws them in the order of 
 
 ## Start-up before the integrator step
 
-The `int1` bench holds `cal` for 16 clocks after the supply ramp so that the switched-capacitor common-mode feedback has settled. The block deck releases `cal` after ten. The table gives the figures of the deck with `cal` released after 4 to 16 clocks (schematic, with the extracted comparator and ladder). The common mode of x1 is read 0.3 ns before φ1 falls ahead of the step.
+The block deck releases `cal` ten clocks after the supply ramp, as the `int1` bench does. The table gives the figures of the deck with `cal` released after 4 to 16 clocks, with `ota1` as it was before its common-mode switches were widened (schematic, with the extracted comparator and ladder). The settling column was read against x1 where φ2 starts to fall, a value still moving at the slow corners (`amps.md`). The common mode of x1 is read 0.3 ns before φ1 falls ahead of the step.
 
 | Corner | Clocks | `int1_step_error` (%) | `int1_settle_ns` | `int1_tracking_error` (%) | x1 common mode above VCM (mV) |
 |---|---|---|---|---|---|

@@ -16,26 +16,27 @@ the other blocks are schematics. None of these runs has mismatch.
 
 ## Results
 
-Each block's shortest bench was run once at every crossing (`make crossed BENCH=ota1`, `ota2`, `int1`,
-`trim` and `decision`, 2026-12-20), on the present cells. `cal` and `mod` were never run at the crossings.
+Each block's shortest bench was run once at every crossing, on the present cells: `ota2`, `trim` and
+`decision` with `make crossed BENCH=name` on 2026-12-20, and `ota1` and `int1` with `signoff sim` on the
+same configuration on 2026-12-21. `cal` and `mod` were never run at the crossings.
 In those runs every figure held its limit. The worst of each
 row is in bold.
 
 | Figure | Limit | `ff_hot_low` | `ss_cold_high` | `ff_cold_low` | `ss_cold_rc_low` | `ff_hot_rc_high` |
 |---|---|---|---|---|---|---|
-| `ota1` differential margin (deg) | at least 60 | 81.0 | 78.7 | 79.1 | **66.5** | 80.0 |
-| `ota1` common-mode margin (deg) | at least 45 | 96.0 | 97.7 | 95.5 | 104.4 | **95.8** |
-| `ota1` gain at +-0.2 V per side (dB) | | **47.4** | 60.0 | 54.3 | 56.0 | 54.9 |
+| `ota1` differential margin (deg) | at least 60 | 75.6 | 74.2 | 74.3 | **63.2** | 75.4 |
+| `ota1` common-mode margin (deg) | at least 45 | 98.7 | 99.6 | 98.1 | 100.6 | **97.9** |
+| `ota1` gain at +-0.2 V per side (dB) | | **49.2** | 61.5 | 55.8 | 57.7 | 56.9 |
 | `ota2` differential margin (deg) | at least 60 | 82.9 | 79.3 | 83.5 | **74.6** | 80.4 |
 | `ota2` common-mode margin (deg) | at least 45 | 87.0 | 86.9 | 88.9 | 96.3 | **84.9** |
-| `int1` settling to 0.2 % (ns) | at most 10 | 7.63 | **8.52** | 7.16 | 8.30 | 8.50 |
-| `int1` window (ns) | | **11.53** | 11.69 | 11.73 | 11.51 | 11.68 |
+| `int1` settling to 0.2 % of the settled step (ns) | at most 10 | 7.15 | 7.74 | 6.70 | 7.42 | **8.30** |
+| `int1` window (ns) | | 11.52 | 11.68 | 11.73 | **11.51** | 11.68 |
 | `trim` range (mV) | at least 25 | 36.5 | 36.5 | 33.0 | **29.0** | 43.0 |
 | `trim` step (mV) | | 2.44 | 2.42 | 2.18 | 1.92 | **2.86** |
 | decision time at 5 mV (ns) | at most 3 | 1.79 | 1.94 | 1.70 | **2.42** | 1.57 |
 
 Nothing failed at a crossing, so no crossing became a row of its own. The `ss_cold_rc_low` crossing, slow
 devices with fast passives, is the weakest for the first amplifier's holding loop, whose margin falls from
-68.1 degrees at ss_cold to 66.5, and for the decision time. `ff_hot_low`, fast devices at the low supply, gives
+64.4 degrees at ss_cold to 63.2, and for the decision time. `ff_hot_low`, fast devices at the low supply, gives
 the lowest gain at full swing, because the p cascode of `ota1` runs close to the edge of saturation at the
 high output there, as it does at ss_hot.
