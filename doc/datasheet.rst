@@ -231,4 +231,5 @@ or 11111 and keeps the rest of its offset. The codes are readable at the ``trim`
 next reset, so a second calibration needs ``rst_n`` asserted again. The trim is measured with the comparator
 inputs at the common mode of calibration, and the common mode at the comparator inputs in conversion moves
 from clock to clock by up to about 10 mV (``mod`` bench), which the residual offset figures include by
-reading the offset 10 mV above that common mode.
+reading the offset 10 mV above that common mode. In the running loop each comparator's threshold also moves with its
+ladder tap (R18), which the residual offset row does not include.

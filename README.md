@@ -55,7 +55,7 @@ column names the corner and, for the sampled rows, the worst of ten mismatch sam
 | ota2 differential loop margin, worst network | at least 60 | 81.1 | 74.8 (ss_cold) | deg | met |
 | ota2 common-mode loop margin, worst network | at least 45 | 86.3 | 84.0 (ff_hot) | deg | met |
 | trim range, smaller shift from code 10000 to 00000 and 11111 (`trim_range`, no mismatch) | at least 25 | 38.0 | 29.0 (ss_cold) | mV | met |
-| residual offset after trim, worst of four (`residual_offset`) | at most 2 | 1.83 | 1.91 (ff_hot) | mV | met |
+| residual offset after trim, worst of four, ten mismatch samples, every ladder tap at vcm, inputs through the adder 10 mV above the trim common mode (`residual_offset`) | at most 2 | 1.83 | 1.91 (ff_hot) | mV | met |
 | the same, stretch (`residual_offset_stretch`) | at most 1 | 1.83 | 1.91 (ff_hot) | mV | missed, printed |
 | reset release to calibration done (`cal_clocks`) | at most 128 | 42 | 42 | clocks | met |
 | decision time at 5 mV overdrive, trimmed (`decision_time`) | at most 3 | 1.88 | 2.50 (ss_hot) | ns | met |
