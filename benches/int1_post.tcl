@@ -29,12 +29,12 @@ if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_V
 set vdd $env(SIGNOFF_VDD)
 
 # ordinary clocks run under cal and give the window; each integrating phi2 is a stretched step
-set window {}
+set ordinary {}
 set steps {}
 foreach phase [cresmo::phase2_windows $table $vdd] {
     set length [expr {[dict get $phase hold] - [dict get $phase dac_edge]}]
     if {[dict get $phase reset]} {
-        lappend window $length
+        lappend ordinary $length
     } elseif {$length < $settled_after} {
         error "phi2 at [dict get $phase rise] integrates for [format %.3g [expr {$length * 1e9}]] ns,\
             too short to settle"
@@ -42,10 +42,10 @@ foreach phase [cresmo::phase2_windows $table $vdd] {
         lappend steps $phase
     }
 }
-if {[llength $window] == 0} {
+if {[llength $ordinary] == 0} {
     error "no ordinary phi2 under cal to take the window from"
 }
-set window [tcl::mathfunc::min {*}$window]
+set window [tcl::mathfunc::min {*}$ordinary]
 
 set settle {}
 set tracking {}

@@ -132,8 +132,8 @@ proc cresmo::adder_gains {table steps} {
     return $gains
 }
 
-# the one integrating phi2 of the int1 deck: step error and input tracking error, each a signed
-# fraction, measured as int1_post measures them
+# the one integrating phi2 of the int1 deck: step error, read where phi2 starts to fall as int1_post
+# reads a step at the end of an ordinary phi2, and input tracking error, each a signed fraction
 proc cresmo::int1_step {table vdd level {full_scale 0.8}} {
     foreach name {time x1 sampled input} {
         if {![dict exists $table $name]} {
