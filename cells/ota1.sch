@@ -107,43 +107,43 @@ T {refresh cap 0.15 pf per side} 2840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=C4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l59 lab=refcn}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l60 lab=refon}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=S1n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=S1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l61 lab=refop}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l62 lab=p1}
 C {devices/lab_pin.sym} 420 1130 0 0 {name=l63 lab=vcm}
 C {devices/lab_pin.sym} 420 1100 0 0 {name=l64 lab=vss}
-T {cmfb switch 4/8 um: in phi2 a narrower one leaves the refresh cap on each output through a slow resistance, a 4 ns tail in x1} 440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1100 0 0 {name=S1p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cmfb switches: 1/2 um refresh the caps in phi1, where wider ones moved the common mode of calibration; 4/8 um in phi2, where narrower ones leave each refresh cap on its output through a slow resistance, a 4 ns tail in x1} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1100 0 0 {name=S1p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 1130 0 0 {name=l65 lab=refop}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l66 lab=p1b}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l67 lab=vcm}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1100 0 0 {name=S2n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1100 0 0 {name=S2n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l69 lab=refcp}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l70 lab=p1}
 C {devices/lab_pin.sym} 1220 1130 0 0 {name=l71 lab=vbn}
 C {devices/lab_pin.sym} 1220 1100 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=S2p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=S2p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1130 0 0 {name=l73 lab=refcp}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l74 lab=p1b}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l75 lab=vbn}
 C {devices/lab_pin.sym} 1620 1100 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1100 0 0 {name=S3n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1100 0 0 {name=S3n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1070 0 0 {name=l77 lab=refon}
 C {devices/lab_pin.sym} 1980 1100 0 0 {name=l78 lab=p1}
 C {devices/lab_pin.sym} 2020 1130 0 0 {name=l79 lab=vcm}
 C {devices/lab_pin.sym} 2020 1100 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1100 0 0 {name=S3p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1100 0 0 {name=S3p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1130 0 0 {name=l81 lab=refon}
 C {devices/lab_pin.sym} 2380 1100 0 0 {name=l82 lab=p1b}
 C {devices/lab_pin.sym} 2420 1070 0 0 {name=l83 lab=vcm}
 C {devices/lab_pin.sym} 2420 1100 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1100 0 0 {name=S4n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1100 0 0 {name=S4n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1070 0 0 {name=l85 lab=refcn}
 C {devices/lab_pin.sym} 2780 1100 0 0 {name=l86 lab=p1}
 C {devices/lab_pin.sym} 2820 1130 0 0 {name=l87 lab=vbn}
 C {devices/lab_pin.sym} 2820 1100 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=S4p L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=S4p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l89 lab=refcn}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l90 lab=p1b}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l91 lab=vbn}

@@ -327,5 +327,5 @@ that now covers the finding, or says plainly that nothing covers it yet.
      - ``int1`` drew its band around x1 at the window's end, still 0.2 % short: 9.74 ns read, 11.06 ns
        true at ss_hot.
      - serious
-     - Stretched step phases; wider ``ota1`` common-mode switches, pair, tail and phi2 gates.
+     - Stretched step phases; wider phi2 common-mode switches, pair and tail in ``ota1``; wider phi2 gates.
      - ``int1_settling``, every corner.

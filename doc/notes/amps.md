@@ -209,7 +209,7 @@ At ss_cold and ss_hot ten clocks of `cal` read within 0.03 ns of 16, and 40 cloc
 
 ## Slow tail from the common-mode feedback switches
 
-With the settled value known, x1 at ss_cold approached it with a time constant that grew from 1.7 ns at 6 ns after phi2d to about 3 ns at 12 ns, and a step of 39 mV showed the same relative tail, so it was linear. Ideal bias lines, ideal DAC reference switches and references through 0.01 ohm each left it in place. A copy of the integrating network with phi2 held, stepped by 2 mV on stiff references, settled at ss_cold with a time constant of 1.1 ns plus a share of about 1 % with about 4.5 ns. That share was the switched-capacitor common-mode feedback of `ota1`: in phi2 the 0.15 pF refresh capacitor joins each output to the sense node through two 1/2 um LVT switches, which are near threshold at 0.9 V and -40 C, and the series resistance with the capacitor is a pole-zero pair in the load of each output. With the eight switches at 4/8 um the tail is gone, and the steps at DAC level 0 settle with a single time constant of about 1.1 ns. Switches of 2/4 um left 0.3 ns of it at ss_cold, and 16/32 um settled 0.1 ns slower than 4/8 um.
+With the settled value known, x1 at ss_cold approached it with a time constant that grew from 1.7 ns at 6 ns after phi2d to about 3 ns at 12 ns, and a step of 39 mV showed the same relative tail, so it was linear. Ideal bias lines, ideal DAC reference switches and references through 0.01 ohm each left it in place. A copy of the integrating network with phi2 held, stepped by 2 mV on stiff references, settled at ss_cold with a time constant of 1.1 ns plus a share of about 1 % with about 4.5 ns. That share was the switched-capacitor common-mode feedback of `ota1`: in phi2 the 0.15 pF refresh capacitor joins each output to the sense node through two 1/2 um LVT switches, which are near threshold at 0.9 V and -40 C, and the series resistance with the capacitor is a pole-zero pair in the load of each output. With the four phi2 switches at 4/8 um the tail is gone, and the steps at DAC level 0 settle with a single time constant of about 1.1 ns. All eight switches at 2/4 um left 0.3 ns of it at ss_cold, and at 16/32 um they settled 0.1 ns slower than at 4/8 um. The phi1 switches, which only refresh the capacitors, stay at 1/2 um (section on the common mode of calibration below).
 
 ## Reference recovery and the speed of ota1
 
@@ -226,7 +226,7 @@ The steps at DAC levels +1 and -1 settle 1.3 to 1.6 ns later than those at level
 | tail 4 x 80/0.5 um, input pair 200/0.4 um, phi2 top-plate gates 160/320 um | 9.23, 9.39 | |
 | the same with gates of 200/400 um | 9.04, 9.38 | |
 
-The settling figures are from `signoff sim` runs of the bench as it then was (16 clocks of `cal`, 60 ns low phase, 0.05 ns step limit), read as `int1_post.tcl` reads them, and the margins from the `ota1` bench, on the schematic, 2026-12-21. The design keeps the seventh row: the 4/8 um switches, an input pair of 200/0.4 um, a tail of 4 x 80/0.5 um, phi2 top-plate gates of 160/320 um, and sinks of 50 and 45 um a side, which take the sources less half the wider tail with the control gate within 15 uA of balance at `vbn` at the four corners. The gates of 200/400 um gained nothing at ss_hot and would have cost an estimated 0.1 mW on the phi2 lines. The holding loop sets the margin, 64.4 degrees at ss_cold against 68.1 before.
+The settling figures are from `signoff sim` runs of the bench as it then was (16 clocks of `cal`, 60 ns low phase, 0.05 ns step limit), read as `int1_post.tcl` reads them, and the margins from the `ota1` bench, on the schematic, 2026-12-21. The design keeps the seventh row: the 4/8 um phi2 switches, an input pair of 200/0.4 um, a tail of 4 x 80/0.5 um, phi2 top-plate gates of 160/320 um, and sinks of 50 and 45 um a side, which take the sources less half the wider tail with the control gate within 15 uA of balance at `vbn` at the four corners. The gates of 200/400 um gained nothing at ss_hot and would have cost an estimated 0.1 mW on the phi2 lines. The holding loop sets the margin, 64.4 degrees at ss_cold against 68.1 before.
 
 | Corner | `settle_ns` before, after | `dm_pm_deg` before, after | `gain_db` after | `gain_swing_db` after |
 |---|---|---|---|---|
@@ -240,3 +240,7 @@ The settling figures are from the present bench (`signoff sim signoff/cresmo.tom
 ## Input tracking after a step at DAC level +1
 
 The bench's fifth step, at zero input and DAC level -1, follows a step at level +1, so in its phi1 every unit comes back from a reference to 0.9 V through the 200 ohm source and the input gates. At ss_cold the charge held at phi1 falling is 14.7 mV (differential) short of the input there, 1.8 % of full scale, and 4.9 mV at ss_hot, where the earlier sequence of steps read at most 10.6 mV. The gates are near threshold at 0.9 V and -40 C. The figure is `tracking_error_mv`, which no row holds, and it is the same on the earlier and the present cells.
+
+## Common mode of calibration moved by the refresh switches
+
+The first cut widened all eight switches of the common-mode feedback to 4/8 um. The check then failed two project rows: the model's rms of x1 at +0.35 FS lay 22.3 % above the transistors' at ff_hot and its rms of the adder output 23.0 % below at ss_cold (`.ci/run` of commit 6d79907, 2026-12-22). At ff_hot the comparator inputs sat 9.6 mV above `vcm` over the last clocks of calibration and 13.2 mV below it in conversion, where the earlier cells gave 6.6 and 10.2 mV below, so the comparators were trimmed 23 mV from the common mode at which they decide. The phi1 switches load the refresh capacitors with their channel charge as phi1 ends, and at 4/8 um that charge moved the output common mode of `ota1` in reset. Back at 1/2 um, which refresh 0.15 pF well within phi1, the means over calibration and conversion lie within 1 mV of each other at ff_hot (25.1 and 24.2 mV below `vcm`), and the model's rms of x1 and of the adder output agree within 3.2 to 10.3 % and -15.0 to +2.9 % at the four corners (`signoff sim signoff/cresmo.toml mod --corner C`, 2026-12-22). The settling and the margins of `ota1` do not change. The comparator inputs sit 6 to 14 mV lower than with the earlier cells at every corner, in calibration and in conversion alike.
